@@ -26,38 +26,48 @@ voff holdoff 0 -2
 shold xdut.cmfb vdd hold 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
+.csparam vdd_c=vdd tclk_c=tclk tfirst_c=tfirst
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.pre_p) v(xdut.pre_n) v(xdut.vset) v(xdut.lat) v(xdut.dp) v(xdut.dn)
 set worst = 0
+let half = vdd_c / 2
+let both = 1.5 * vdd_c
+set half = $&half
+set both = $&both
 foreach start 1 2
   if $start = 2
     alter voff dc = 0
   end
-  tran 0.05n 4100n uic
-  linearize
-  let step = time[1] - time[0]
+  tran 0.1n 4100n 0 0.1n uic
   let err = abs((v(xdut.pre_p) + v(xdut.pre_n)) / 2 - v(xdut.vset))
+  let dsum = v(xdut.dp) + v(xdut.dn)
   let worst = $worst
   let k = 10
   while k <= 100
-    let tk = 120n + (k - 1) * 40n
-    let before = floor((tk - 1n) / step)
-    let half = v(vdd)[before] / 2
-    let both = 3 * half
+
+    * reset phase, the instant lat rises, and the latch integration
+    let tk = tfirst_c + (k - 1) * tclk_c
+    let tb = tk - 1n
     set tk = $&tk
-    set half = $&half
-    set both = $&both
+    set tb = $&tb
+    meas tran e_reset find err at=$tb
     meas tran tlat when v(xdut.lat)=$half rise=1 td=$tk
-    meas tran tdec when v(xdut.dp)+v(xdut.dn)=$both fall=1 td=$tk
-    let ilat = floor((tlat - 0.05n) / step)
-    let idec = floor(tdec / step) + 1
-    let here = err[before]
-    if err[ilat] > here
-      let here = err[ilat]
+    let tl = tlat - 0.05n
+    set tl = $&tl
+    set tlat = $&tlat
+    meas tran tdec when dsum=$both fall=1 td=$tlat
+    set tdec = $&tdec
+    meas tran e_lat find err at=$tl
+    meas tran e_latch max err from=$tlat to=$tdec
+
+    let here = e_reset
+    if e_lat > here
+      let here = e_lat
     end
-    if vecmax(err[ilat,idec]) > here
-      let here = vecmax(err[ilat,idec])
+    if e_latch > here
+      let here = e_latch
     end
     if here > worst
       let worst = here
@@ -65,7 +75,7 @@ foreach start 1 2
     let k = k + 1
   end
   set worst = $&worst
-  echo "start $start: worst so far $worst V"
+  echo start $start: worst common-mode error $worst V
   destroy all
 end
 let cm_error_mv = 1000 * $worst

@@ -19,34 +19,36 @@ xdut vdd 0 inp inn clk ibias outp outn sorrel_trip
 cop outp 0 50f
 con outn 0 50f
 
-* replica of the preamp tail (MT) for its saturation voltage, driven at the tail's own gate voltage
-vgrep grep 0 0.7
-vdrep drep 0 1
-xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1
+* replica of the preamp tail at the tail's own gate voltage, drain swept 0 to 1 V through the ramp
+egrep grep 0 ibias 0 1
+vdrep drep 0 pwl(0 0 {tramp0} 0 {tramp1} 1)
+xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
+.csparam tramp0_c=tramp0 tramp1_c=tramp1
+
+.csparam tfirst_c=tfirst tclk_c=tclk tstop_c='tramp1 + 20n'
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(xdut.xpreamp.ibias) v(xdut.xpreamp.e2) v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
-tran 0.1n 4500n uic
-linearize
-let step = time[1] - time[0]
-let tfirst = 120n
-let tclk = 40n
+save v(outp) v(outn) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(drep) i(vdrep) v(xdut.xpreamp.e2) v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
+tran 0.5n $&tstop_c 0 0.5n uic
 
 * decisions: read 18 ns after each rising edge, on the input at that edge
+let vd = v(inp) - v(inn)
+let dec = v(outp) - v(outn)
 let errors = 0
 let k = 11
 while k <= 110
-  let tk = tfirst + (k - 1) * tclk
-  let now = floor(tk / step)
-  let later = floor((tk + 18n) / step)
-  let vd = v(inp)[now] - v(inn)[now]
-  let dec = v(outp)[later] - v(outn)[later]
-  if abs(vd) > 10m
-    if dec * vd < 0
+  let tk = tfirst_c + (k - 1) * tclk_c
+  let tr = tk + 18n
+  set tk = $&tk
+  set tr = $&tr
+  meas tran vd_k find vd at=$tk
+  meas tran dec_k find dec at=$tr
+  if abs(vd_k) > 10m
+    if dec_k * vd_k < 0
       let errors = errors + 1
     else
-      if abs(dec) < 1.5
+      if abs(dec_k) < 1.5
         let errors = errors + 1
       end
     end
@@ -55,40 +57,33 @@ while k <= 110
 end
 print errors
 
-* npn collector-emitter voltages and tail drain through whole cycles, from cycle 10
-let first = floor((tfirst + 9 * tclk - 20n) / step)
-let last = length(time) - 1
-let vce1 = v(xdut.xpreamp.c1)[first,last] - v(xdut.xpreamp.e2)[first,last]
-let vce2 = v(xdut.xpreamp.c2)[first,last] - v(xdut.xpreamp.e2)[first,last]
-let vceb = abs(v(xdut.xpreamp.b1)[first,last] - v(xdut.xpreamp.b2)[first,last])
-let vceo = abs(v(xdut.pre_p)[first,last] - v(xdut.pre_n)[first,last])
-let vcer = v(xdut.xpreamp.nq)[first,last]
-let vce_max_v = vecmax(vce1)
-if vecmax(vce2) > vce_max_v
-  let vce_max_v = vecmax(vce2)
-end
-if vecmax(vceb) > vce_max_v
-  let vce_max_v = vecmax(vceb)
-end
-if vecmax(vceo) > vce_max_v
-  let vce_max_v = vecmax(vceo)
-end
-if vecmax(vcer) > vce_max_v
-  let vce_max_v = vecmax(vcer)
+* npn collector-emitter voltages and the tail drain through whole cycles, from cycle 10 on
+let t10 = tfirst_c + 8 * tclk_c + 20n
+set t10 = $&t10
+set tend = $&tstop_c
+let vce1 = v(xdut.xpreamp.c1) - v(xdut.xpreamp.e2)
+let vce2 = v(xdut.xpreamp.c2) - v(xdut.xpreamp.e2)
+let vceb = abs(v(xdut.xpreamp.b1) - v(xdut.xpreamp.b2))
+let vceo = abs(v(xdut.pre_p) - v(xdut.pre_n))
+let vcer = v(xdut.xpreamp.nq)
+let vce_max_v = 0
+foreach vce vce1 vce2 vceb vceo vcer
+  meas tran vce_top max $vce from=$t10 to=$tend
+  if vce_top > vce_max_v
+    let vce_max_v = vce_top
+  end
 end
 print vce_max_v
-let tail_vds_min = vecmin(v(xdut.xpreamp.e2)[first,last])
-let tail_vg = mean(v(xdut.xpreamp.ibias)[first,last])
-set vds_min = $&tail_vds_min
-set vg = $&tail_vg
+meas tran tail_vds_min min v(xdut.xpreamp.e2) from=$t10 to=$tend
 
-* tail saturation voltage: drain voltage at 95 % of the current at 1 V
-alter vgrep dc = $vg
-dc vdrep 0 1 1m
-let id = -i(vdrep)
-let i95 = 0.95 * id[length(id) - 1]
-meas dc tail_vdsat when id=i95
-let tail_margin_mv = ($vds_min - tail_vdsat) * 1000
+* tail saturation voltage: replica drain voltage at 95 % of its current at 1 V
+meas tran i_full find i(vdrep) at=$&tramp1_c
+let i95 = 0.95 * i_full
+set i95 = $&i95
+meas tran t95 when i(vdrep)=$i95 cross=1
+set t95 = $&t95
+meas tran tail_vdsat find v(drep) at=$t95
+let tail_margin_mv = (tail_vds_min - tail_vdsat) * 1000
 print tail_margin_mv
 .endc
 .end
