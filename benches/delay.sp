@@ -32,7 +32,8 @@ let step = 5.12m
 let invalid = 0
 let k = 1
 let t_read = tfirst_c + 19.9n
-stop when time > t_read
+set t_stop = $&t_read
+stop when time > $t_stop
 tran 0.5n $&tstop_c 0 0.5n uic
 
 * trip point search, then -20 mV to +5 mV and +20 mV to -5 mV about it
@@ -77,7 +78,8 @@ while k < fall_step_c
   let t_read = tfirst_c + (k - 1) * tclk_c + 19.9n
   delete all
   if k < fall_step_c
-    stop when time > t_read
+    set t_stop = $&t_read
+    stop when time > $t_stop
   end
   resume
 end

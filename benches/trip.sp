@@ -52,7 +52,8 @@ let invalid = 0
 let x = 0
 let k = 1
 let t_read = tfirst_c + 19.9n
-stop when time > t_read
+set t_stop = $&t_read
+stop when time > $t_stop
 tran 0.1n $&tstop_c 0 0.1n uic
 
 while k <= last_decision_c
@@ -127,7 +128,8 @@ while k <= last_decision_c
   if k <= last_decision_c
     let t_read = tfirst_c + (k - 1) * tclk_c + 19.9n
     delete all
-    stop when time > t_read
+    set t_stop = $&t_read
+    stop when time > $t_stop
     resume
   end
 end
