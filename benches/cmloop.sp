@@ -60,5 +60,6 @@ else
   let phase_margin_deg = $pm_worst
   print phase_margin_deg
 end
+rusage time
 .endc
 .end

@@ -140,5 +140,6 @@ else
     print tcv_ns
   end
 end
+rusage time
 .endc
 .end

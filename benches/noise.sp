@@ -18,5 +18,6 @@ else
   echo gain at 10 kHz $gain_low, output noise 10 kHz to 1 GHz $&onoise_total V rms
   print input_uv
 end
+rusage time
 .endc
 .end

@@ -28,5 +28,6 @@ tran 0.5n $&tstop_c 0 0.5n uic
 meas tran supply_current avg i(vdd) from=$&tstart_c to=$&tstop_c
 let supply_mw = -supply_current * vdd_c * 1e3
 print supply_mw
+rusage time
 .endc
 .end

@@ -80,5 +80,6 @@ foreach start 1 2
 end
 let cm_error_mv = 1000 * $worst
 print cm_error_mv
+rusage time
 .endc
 .end

@@ -85,5 +85,6 @@ set t95 = $&t95
 meas tran tail_vdsat find v(drep) at=$t95
 let tail_margin_mv = (tail_vds_min - tail_vdsat) * 1000
 print tail_margin_mv
+rusage time
 .endc
 .end

@@ -165,5 +165,6 @@ else
     end
   end
 end
+rusage time
 .endc
 .end

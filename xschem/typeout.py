@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Type out a labels-only xschem schematic and its symbol from a cell listing.
 
-usage: typeout.py xschem/src/CELL.txt   (writes xschem/CELL.sch and xschem/CELL.sym)
+usage: typeout.py [--out FOLDER] xschem/src/CELL.txt ...   (writes CELL.sch and CELL.sym, by default in xschem/)
 """
 import re
 import sys
@@ -140,12 +140,17 @@ def symbol(pins):
     return "\n".join(lines) + "\n"
 
 
-def main(paths):
-    for path in paths:
+def main(arguments):
+    out = None
+    if arguments[:1] == ["--out"]:
+        out, arguments = Path(arguments[1]), arguments[2:]
+    if not arguments:
+        raise SystemExit(__doc__)
+    for path in arguments:
         cell, pins, rows = parse(path)
         if len([p for p in pins if p[1] == "io"]) != 2:
             raise ValueError(f"{path}: exactly two rail pins (vdd, vss) are drawn")
-        folder = Path(path).resolve().parent.parent
+        folder = out or Path(path).resolve().parent.parent
         (folder / f"{cell}.sch").write_text(schematic(cell, pins, rows))
         (folder / f"{cell}.sym").write_text(symbol(pins))
 
