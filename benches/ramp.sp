@@ -20,7 +20,7 @@ cop outp 0 50f
 con outn 0 50f
 
 * replica of the preamp tail at the tail's own gate voltage, drain swept 0 to 1 V through the ramp
-egrep grep 0 ibias 0 1
+egrep grep 0 xdut.xpreamp.nbias 0 1
 vdrep drep 0 pwl(0 0 {tramp0} 0 {tramp1} 1)
 xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
 .csparam tramp0_c=tramp0 tramp1_c=tramp1

@@ -23,13 +23,13 @@ C {devices/ipin.sym} -400 -350 0 0 {name=p16 lab=smp_b}
 T {bias mirrors} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.1u pd=41.5u}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {unit mirror, 10 uA, L 4 um so copies at any Vds agree} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MB2 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.1u pd=41.5u}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=pb}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=ibias}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=nbias}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {10 uA into the pmos bias line} 60 240 0 0 0.2 0.2 {}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1000 430 0 0 {name=l34 lab=vss}
 T {R_B, three 10 kohm units matched to the two of R_L} 1040 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MB3 l=4u w=50u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.2p ad=9.5p ps=77.1u pd=51.5u}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l35 lab=pg}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l36 lab=ibias}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l36 lab=nbias}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l38 lab=vss}
 T {I0 = 12.5 uA, V0 = I0 R_B = 0.375 V} 1460 240 0 0 0.2 0.2 {}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1820 1230 0 1 {name=l93 lab=e2}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1400 0 0 {name=MT l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=82p ad=76p ps=448u pd=408u}
 C {devices/lab_pin.sym} 1620 1370 0 1 {name=l95 lab=e2}
-C {devices/lab_pin.sym} 1580 1400 0 0 {name=l96 lab=ibias}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l96 lab=nbias}
 C {devices/lab_pin.sym} 1620 1430 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 1620 1400 0 1 {name=l98 lab=vss}
 T {tail I2 = 100 uA, W/L 100 and L 4 um: 95 % of its current by 0.17 V at ss -40 C} 1660 1440 0 0 0.2 0.2 {}
@@ -180,17 +180,18 @@ C {devices/lab_pin.sym} 2480 800 0 0 {name=l104 lab=outn}
 C {devices/lab_pin.sym} 2520 830 0 1 {name=l105 lab=outp}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l106 lab=vss}
 T {railed swing clamp, one Vbe: 0.6 to 0.9 V, off below 0.3 V} 2260 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1000 0 0 {name=MEN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1000 0 0 {name=MEN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 2220 970 0 1 {name=l107 lab=outp}
 C {devices/lab_pin.sym} 2180 1000 0 0 {name=l108 lab=eq}
 C {devices/lab_pin.sym} 2220 1030 0 1 {name=l109 lab=outn}
 C {devices/lab_pin.sym} 2220 1000 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 1000 0 0 {name=MEP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 1000 0 0 {name=MEP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 2520 970 0 1 {name=l111 lab=outp}
 C {devices/lab_pin.sym} 2480 1000 0 0 {name=l112 lab=eq_b}
 C {devices/lab_pin.sym} 2520 1030 0 1 {name=l113 lab=outn}
 C {devices/lab_pin.sym} 2520 1000 0 1 {name=l114 lab=vdd}
 T {equalizer, pmos carries it at the 2.3 V output level} 2260 1060 0 0 0.2 0.2 {}
+T {half-size dummies take back the channel charge that MEN and MEP release when eq opens} 2860 1060 0 0 0.2 0.2 {}
 T {cascode, set-point and replica bias} 0 1600 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MPC l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.4u pd=10.8u}
 C {devices/lab_pin.sym} 20 1670 0 1 {name=l115 lab=vdd}
@@ -222,7 +223,7 @@ C {devices/lab_pin.sym} 1000 1830 0 0 {name=l132 lab=va}
 T {140k over 60k, vset = vdd - 0.7 Vsg} 1040 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1900 0 0 {name=MSS l=4u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=14.4p ad=11.4p ps=82.9u pd=62.3u}
 C {devices/lab_pin.sym} 620 1870 0 1 {name=l133 lab=va}
-C {devices/lab_pin.sym} 580 1900 0 0 {name=l134 lab=ibias}
+C {devices/lab_pin.sym} 580 1900 0 0 {name=l134 lab=nbias}
 C {devices/lab_pin.sym} 620 1930 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 620 1900 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=CVS model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
@@ -237,7 +238,7 @@ C {devices/lab_pin.sym} 1820 1700 0 1 {name=l142 lab=vdd}
 T {load replica at 1/5, 10 uA} 1860 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2100 0 0 {name=MBR l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.1u pd=41.5u}
 C {devices/lab_pin.sym} 1820 2070 0 1 {name=l143 lab=nbr}
-C {devices/lab_pin.sym} 1780 2100 0 0 {name=l144 lab=ibias}
+C {devices/lab_pin.sym} 1780 2100 0 0 {name=l144 lab=nbias}
 C {devices/lab_pin.sym} 1820 2130 0 1 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 1820 2100 0 1 {name=l146 lab=vss}
 T {a tenth of the tail, so loads carry I2 / 2} 1860 2140 0 0 0.2 0.2 {}
@@ -279,13 +280,13 @@ C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C1B model=cap_cmim w=8.2e-6 l=8.2e
 C {devices/lab_pin.sym} 200 2370 0 0 {name=l151 lab=outn}
 C {devices/lab_pin.sym} 200 2430 0 0 {name=l152 lab=cmfb}
 T {C1 sense, 100 fF each} 40 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2400 0 0 {name=C2A model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 2400 0 0 {name=C2A model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2370 0 0 {name=l153 lab=x2a}
 C {devices/lab_pin.sym} 400 2430 0 0 {name=l154 lab=y2a}
-C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C2B model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C2B model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 2370 0 0 {name=l155 lab=x2b}
 C {devices/lab_pin.sym} 600 2430 0 0 {name=l156 lab=y2b}
-T {C2 = C1, error halves each cycle} 440 2460 0 0 0.2 0.2 {}
+T {C2 = 3 C1, since 0.8 pF of load gates on cmfb slows the charge sharing} 440 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MNRA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 20 2670 0 1 {name=l157 lab=x2a}
 C {devices/lab_pin.sym} -20 2700 0 0 {name=l158 lab=ref}
@@ -438,3 +439,38 @@ C {devices/lab_pin.sym} 2100 3230 0 0 {name=l264 lab=vss}
 C {devices/capa.sym} 2200 3200 0 0 {name=cw_y2b m=1 value=2f}
 C {devices/lab_pin.sym} 2200 3170 0 0 {name=l265 lab=y2b}
 C {devices/lab_pin.sym} 2200 3230 0 0 {name=l266 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1000 0 0 {name=MED1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 2820 970 0 1 {name=l901 lab=outp}
+C {devices/lab_pin.sym} 2780 1000 0 0 {name=l902 lab=eq}
+C {devices/lab_pin.sym} 2820 1030 0 1 {name=l903 lab=outp}
+C {devices/lab_pin.sym} 2820 1000 0 1 {name=l904 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 1000 0 0 {name=MED2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 3120 970 0 1 {name=l905 lab=outn}
+C {devices/lab_pin.sym} 3080 1000 0 0 {name=l906 lab=eq}
+C {devices/lab_pin.sym} 3120 1030 0 1 {name=l907 lab=outn}
+C {devices/lab_pin.sym} 3120 1000 0 1 {name=l908 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 1000 0 0 {name=MED3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 3420 970 0 1 {name=l909 lab=outp}
+C {devices/lab_pin.sym} 3380 1000 0 0 {name=l910 lab=eq_b}
+C {devices/lab_pin.sym} 3420 1030 0 1 {name=l911 lab=outp}
+C {devices/lab_pin.sym} 3420 1000 0 1 {name=l912 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 1000 0 0 {name=MED4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 3720 970 0 1 {name=l913 lab=outn}
+C {devices/lab_pin.sym} 3680 1000 0 0 {name=l914 lab=eq_b}
+C {devices/lab_pin.sym} 3720 1030 0 1 {name=l915 lab=outn}
+C {devices/lab_pin.sym} 3720 1000 0 1 {name=l916 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 0 0 0 {name=MBH l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} -780 -30 0 1 {name=l951 lab=vdd}
+C {devices/lab_pin.sym} -820 0 0 0 {name=l952 lab=ibias}
+C {devices/lab_pin.sym} -780 30 0 1 {name=l953 lab=nbias}
+C {devices/lab_pin.sym} -780 0 0 1 {name=l954 lab=vss}
+T {gate follower charges the 6 pF of mirror gates, which 10 uA alone takes 0.7 us to do} -740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 200 0 0 {name=MBS l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {devices/lab_pin.sym} -780 170 0 1 {name=l955 lab=nbias}
+C {devices/lab_pin.sym} -820 200 0 0 {name=l956 lab=nbias}
+C {devices/lab_pin.sym} -780 230 0 1 {name=l957 lab=vss}
+C {devices/lab_pin.sym} -780 200 0 1 {name=l958 lab=vss}
+T {follower bias, 2.5 uA} -740 240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 3200 0 0 {name=cw_nbias m=1 value=10f}
+C {devices/lab_pin.sym} 2300 3170 0 0 {name=l959 lab=nbias}
+C {devices/lab_pin.sym} 2300 3230 0 0 {name=l960 lab=vss}
