@@ -40,7 +40,7 @@ foreach start 1 2
   if $start = 2
     alter voff dc = 0
   end
-  tran 0.1n 4100n 0 0.1n uic
+  tran 0.2n 4100n 0 0.5n uic
   let err = abs((v(xdut.pre_p) + v(xdut.pre_n)) / 2 - v(xdut.vset))
   let dsum = v(xdut.dp) + v(xdut.dn)
   let worst = $worst

@@ -19,8 +19,10 @@ xdut vdd 0 inp inn clk ibias outp outn sorrel_trip
 cop outp 0 50f
 con outn 0 50f
 
-* replica of the preamp tail at the tail's own gate voltage, drain swept 0 to 1 V through the ramp
-egrep grep 0 xdut.xpreamp.nbias 0 1
+* replica of the preamp tail at the tail's own gate voltage, filtered over 200 ns, drain swept 0 to 1 V through the ramp
+egrep gate_copy 0 xdut.xpreamp.nbias 0 1
+rgrep gate_copy grep 1meg
+cgrep grep 0 0.2p
 vdrep drep 0 pwl(0 0 {tramp0} 0 {tramp1} 1)
 xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
 .csparam tramp0_c=tramp0 tramp1_c=tramp1
@@ -30,7 +32,7 @@ xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(drep) i(vdrep) v(xdut.xpreamp.e2) v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
-tran 0.5n $&tstop_c 0 0.5n uic
+tran 0.5n $&tstop_c 0 1n uic
 
 * decisions: read 18 ns after each rising edge, on the input at that edge
 let vd = v(inp) - v(inn)

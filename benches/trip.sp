@@ -54,7 +54,7 @@ let k = 1
 let t_read = tfirst_c + 19.9n
 set t_stop = $&t_read
 stop when time > $t_stop
-tran 0.1n $&tstop_c 0 0.1n uic
+tran 0.5n $&tstop_c 0 1n uic
 
 while k <= last_decision_c
   let n = length(time) - 1
