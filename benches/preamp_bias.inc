@@ -34,4 +34,7 @@ bcmsense cmsense 0 v = (v(pre_p) + v(pre_n)) / 2 - v(vset)
 vcmfb cmfb_set 0 dc {vdd - 1}
 eservo cmfb_dc cmfb_set cmsense 0 1000
 lcmfb cmfb_dc cmfb 1e11
+
+* straight to gmin stepping: the plain Newton start fails at slow_cold (ss, -40 C)
+.option noopiter
 .csparam vdd_c=vdd

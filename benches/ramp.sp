@@ -19,10 +19,10 @@ xdut vdd 0 inp inn clk ibias outp outn sorrel_trip
 cop outp 0 50f
 con outn 0 50f
 
-* replica of the preamp tail at the tail's own gate voltage, filtered over 200 ns, drain swept 0 to 1 V through the ramp
+* replica of the preamp tail at the tail's own gate voltage, filtered over 50 ns, drain swept 0 to 1 V through the ramp
 egrep gate_copy 0 xdut.xpreamp.nbias 0 1
 rgrep gate_copy grep 1meg
-cgrep grep 0 0.2p
+cgrep grep 0 50f
 vdrep drep 0 pwl(0 0 {tramp0} 0 {tramp1} 1)
 xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
 .csparam tramp0_c=tramp0 tramp1_c=tramp1

@@ -12,12 +12,15 @@ sorrel_trip trip point and its shift under supply ripple
 .csparam coarse_start_c=coarse_start coarse_steps_c=coarse_steps set_a_c=set_a set_b_c=set_b
 .csparam fine_steps_c=fine_steps last_decision_c=last_decision tstop_c=tstop
 
-* ripple: 100 mV pk-pk, 20 MHz, 1 ns edges, rising 0.5 ns after the clock edge of decision set_a
-* and, once inverted 5 decisions before set_b, falling 0.5 ns after that of set_b
-.param t_on='tfirst + (ripple_on - 1) * tclk + 3n'
-.param t0a='tfirst + (set_a - 1) * tclk'
-.param t0b='tfirst + (set_b - 1) * tclk - 25n'
-.param t_inv='tfirst + (set_b - 6) * tclk + 3n'
+* ripple: 100 mV pk-pk, 20 MHz, 1 ns edges, rising ripple_delay after the clock edge of decision set_a
+* (edge centre to clock 50 %) and, once inverted 5 decisions before set_b, falling as late after that
+* of set_b. It is switched on and inverted 2.5 ns off its edges, where it is flat.
+.param ripple_delay=0.5n
+.param edge_delay={ripple_delay}
+.param t_on='tfirst + (ripple_on - 1) * tclk + edge_delay + 2.5n'
+.param t0a='tfirst + (set_a - 1) * tclk + edge_delay - 0.5n'
+.param t0b='tfirst + (set_b - 1) * tclk - 25n + edge_delay - 0.5n'
+.param t_inv='tfirst + (set_b - 6) * tclk + edge_delay + 2.5n'
 .func ramp1(x) {min(max(x / 1n, 0), 1)}
 .func phase(t, t0) {t - t0 - 50n * floor((t - t0) / 50n)}
 .func square(t, t0) {-50m + 100m * (ramp1(phase(t, t0)) - ramp1(phase(t, t0) - 25n))}
