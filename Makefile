@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlist
 	signoff sim signoff/sorrel_trip.toml ramp --corner tt
+	@grep -h '^decision' build/signoff/sorrel_trip.sim.ramp/spec/ramp/tt/run.log
 
 netlist: $(NETLISTS)
 

@@ -46,6 +46,8 @@ while k <= 110
   set tr = $&tr
   meas tran vd_k find vd at=$tk
   meas tran dec_k find dec at=$tr
+  let vd_mv = vd_k * 1e3
+  echo decision $&k: input $&vd_mv mV, outp - outn $&dec_k V
   if abs(vd_k) > 10m
     if dec_k * vd_k < 0
       let errors = errors + 1

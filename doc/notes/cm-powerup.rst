@@ -1,0 +1,29 @@
+Output common mode after power-up misses its limit
+==================================================
+
+cm_powerup is the worst of \|Vcm - vset\| over cycles 10 to 100 of both
+starts, sampled 1 ns before each rising clock edge, 0.05 ns before lat rises
+and through the strongArm's integration (lat rising until dp + dn falls below
+1.5 vdd). It is not met. The attempts so far, each a powerup run at tt:
+
+1. First cut: 287 mV. The tail mirrors slewed for 19 cycles after the supply
+   ramp (see bias-start-up.rst) and the equalizer injected charge when eq
+   opened (see equalizer-injection.rst).
+2. Gate follower on the mirrors, C2 at three times C1, equalizer at half
+   width with dummies: 184 mV at tt, 152 mV at slow_cold and 179 mV at
+   fast_hot in the first full `signoff run`. The hold start is the worst:
+   its cycle 10 stands 147 mV from vset in the reset phase. From cycle 30 on
+   both starts repeat a three-cycle pattern that reaches 38 mV in the reset
+   phase, 41 mV before lat rises and 89 mV during the integration.
+3. Kickback neutralization: a copy of each strongArm input device with its
+   source and drain on the strongArm clock, which returns the channel charge
+   that the input device draws when lat rises. It over-corrected, with a
+   +38 mV spike while lat was rising and 112 mV at worst, and was withdrawn.
+
+Two effects remain. The second stage is not equalized in the reset phase at
+this input: with +-5 mV in, outp and outn stay 100 to 140 mV apart through
+the equalizer, and the common mode that the loop holds depends on which side
+carries the current. When lat rises the strongArm pulls both preamp outputs
+down by about 80 mV for some 0.2 ns. The cmfb node is dominated by about
+0.6 pF of load-gate capacitance against 0.2 pF of C1, so the loop corrects
+both only over several cycles.
