@@ -19,10 +19,11 @@ xdut vdd 0 inp inn clk ibias outp outn sorrel_trip
 cop outp 0 50f
 con outn 0 50f
 
-* replica of the preamp tail at the tail's own gate voltage, filtered over 50 ns, drain swept 0 to 1 V through the ramp
+* replica of the preamp tail at the tail's own gate voltage, drain swept 0 to 1 V through the ramp.
+* Its gate is filtered over some 55 ns (10 kohm into 1 pF and the replica's 4.5 pF of gate).
 egrep gate_copy 0 xdut.xpreamp.nbias 0 1
-rgrep gate_copy grep 1meg
-cgrep grep 0 50f
+rgrep gate_copy grep 10k
+cgrep grep 0 1p
 vdrep drep 0 pwl(0 0 {tramp0} 0 {tramp1} 1)
 xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
 .csparam tramp0_c=tramp0 tramp1_c=tramp1

@@ -31,7 +31,9 @@ and whether it has run.
      - serious
      - the reference npn tracks the HBT corner, and the tail is a wide, long
        device (400 um by 4 um).
-     - npn_tail_saturated at slow_cold, run in CI.
+     - npn_tail_saturated at slow_cold, run in CI. The 95 % Vdsat of the tail
+       reads 0.11 to 0.13 V there, so the 0.12 V target is not held at
+       vcm 0.7 V, while the margin stays 160 mV.
    * - R3
      - every decision phase: after the latch fires the outputs run apart,
        saturate a cascode and npn, and pull the tail out of saturation.
@@ -93,13 +95,18 @@ and whether it has run.
      - serious
      - search at several ripple delays, from 2 ns before eq opens until the
        latch has decided, in both polarities.
-     - not built yet, listed in signoff/pending (ripple_window).
+     - not built yet, listed in signoff/pending (ripple_window). The trip
+       bench takes the ripple delay as a parameter. One run at tt over the
+       20 samples with the edge at 1.0 and 1.6 ns gave at most 0.07 mV
+       against 0.05 mV at 0.5 ns, and one sample at 1.0 ns stopped on a
+       timestep too small in an output-clamp npn.
    * - S2
      - powerup: the common mode is read 1 ns before the clock edge, before
        ref and eq open and the latch kicks the outputs.
      - serious
      - powerup also samples just before lat rises and the worst over the
        latch's integration, cycles 10 to 100.
-     - powerup at every corner, run in CI. The case held: at tt the
-       integration-window samples stand up to 92 mV from vset while the
-       reset-phase samples stay within 44 mV.
+     - powerup at every corner, run in CI. The case held: at tt, once the
+       loop has settled, the samples during the integration stand up to
+       89 mV from vset while those 1 ns before the clock edge stay within
+       38 mV. cm_powerup is not met and is listed in signoff/pending.

@@ -464,7 +464,7 @@ C {devices/lab_pin.sym} -780 -30 0 1 {name=l951 lab=vdd}
 C {devices/lab_pin.sym} -820 0 0 0 {name=l952 lab=ibias}
 C {devices/lab_pin.sym} -780 30 0 1 {name=l953 lab=nbias}
 C {devices/lab_pin.sym} -780 0 0 1 {name=l954 lab=vss}
-T {gate follower charges the 6 pF of mirror gates, which 10 uA alone takes 0.7 us to do} -740 40 0 0 0.2 0.2 {}
+T {gate follower charges the 7 pF of mirror gates, which 10 uA alone slews in about 0.5 us} -740 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -800 200 0 0 {name=MBS l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {devices/lab_pin.sym} -780 170 0 1 {name=l955 lab=nbias}
 C {devices/lab_pin.sym} -820 200 0 0 {name=l956 lab=nbias}

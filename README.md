@@ -41,7 +41,41 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is extracted yet) and was
+made by `signoff run signoff/sorrel_trip.toml`, the run that `.ci/run` makes,
+on this revision. Each corner's figure is the worst over its input common
+modes (0.7 and 1.4 V where the row names them) and, for the mismatch rows,
+over its 20 fixed-seed samples. signoff also writes the table to
+build/signoff/sorrel_trip/spec/table.md.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| offset, one sigma of 20 samples | at most 3 mV | 1.52 mV | | | met |
+| clock-to-valid delay at 5 mV | at most 8 ns | 1.61 ns | 1.74 ns | 1.66 ns | met |
+| trip shift under 100 mV, 20 MHz ripple | at most 2 mV | 0.05 mV | 0.05 mV | 0.17 mV | met |
+| the same, stretch | at most 0.5 mV | 0.05 mV | 0.05 mV | 0.17 mV | met (stretch) |
+| output common mode, cycles 10 to 100 | at most 50 mV | 184 mV | 152 mV | 179 mV | pending |
+| input noise, .noise estimate at 125 C | at most 300 uV | 11.7 uV | 11.4 uV | 12.1 uV | met |
+| supply power, 3.3 V, 25 MHz | at most 2 mW | 1.28 mW | | | met |
+| model delay against transistors | within 20 % | | | | pending, not built |
+| wrong ramp decisions, typical | 0 | 0 | | | met |
+| wrong ramp decisions | 0 | 0 | 0 | 0 | met |
+| largest npn Vce | at most 1.5 V | 1.17 V | 1.18 V | 1.06 V | met |
+| npn tail Vds above Vdsat | at least 0 mV | 202 mV | 160 mV | 281 mV | met |
+| CM loop phase margin | at least 45 deg | 73.4 deg | 74.2 deg | 73.8 deg | met |
+
+The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd low,
+cap and HBT slow) and fast_hot (ff, 3.6 V, 125 C, rppd high, cap and HBT
+fast). The noise row runs every corner at 125 C. The input noise follows the
+specification's definition (output noise from 10 kHz to 1 GHz over the gain
+at 10 kHz) and is an estimate from .noise, since ngspice has no periodic
+noise analysis. The output common mode is sampled 1 ns before each rising
+clock edge, just before lat rises and through the strongArm's integration,
+and misses its limit (doc/notes/cm-powerup.rst). What is not built yet is
+listed in signoff/pending.
+
+A bench run of the trip bench takes about 2 CPU minutes, and the whole of
+`signoff run` took 138 CPU minutes (20 minutes on 8 cores).
 
 ## Use
 
