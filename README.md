@@ -74,8 +74,10 @@ clock edge, just before lat rises and through the strongArm's integration,
 and misses its limit (doc/notes/cm-powerup.rst). What is not built yet is
 listed in signoff/pending.
 
-A bench run of the trip bench takes about 2 CPU minutes, and the whole of
-`signoff run` took 138 CPU minutes (20 minutes on 8 cores).
+A run of the trip bench takes about 1.6 CPU minutes. In the clean-clone
+`.ci/run` of this revision the bench runs took 129 CPU minutes, 10 of them
+the fault's three powerup reruns, and the whole of CI took 19 minutes on
+8 cores.
 
 ## Use
 
