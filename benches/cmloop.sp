@@ -40,7 +40,7 @@ foreach state 1 2
 
   * phase from 0 deg at 1 kHz for negative feedback, from -180 deg for positive
   let phase = cph(loop) * 180 / pi
-  let start = phase[0] - 360 * floor((phase[0] + 180) / 360)
+  let start = phase[0] - 360 * floor((phase[0] + 270) / 360)
   let phase = phase - phase[0] + start
   let gain_db = db(loop)
   meas ac f_unity when gain_db=0 cross=last

@@ -70,10 +70,8 @@ while k < fall_step_c
   end
   let vp = vcm_c + x / 2
   let vn = vcm_c - x / 2
-  set vp = $&vp
-  set vn = $&vn
-  alter vip dc = $vp
-  alter vin dc = $vn
+  alter vip dc = vp
+  alter vin dc = vn
   let k = k + 1
   let t_read = tfirst_c + (k - 1) * tclk_c + 19.9n
   delete all

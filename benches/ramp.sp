@@ -20,10 +20,12 @@ cop outp 0 50f
 con outn 0 50f
 
 * replica of the preamp tail at the tail's own gate voltage, drain swept 0 to 1 V through the ramp.
-* Its gate is filtered over some 55 ns (10 kohm into 1 pF and the replica's 4.5 pF of gate).
+* The gate voltage is filtered over 50 ns and then buffered, because a filter on the replica's own
+* gate lets its Cgd lift the gate with the drain ramp and reads Vdsat 24 mV low.
 egrep gate_copy 0 xdut.xpreamp.nbias 0 1
-rgrep gate_copy grep 10k
-cgrep grep 0 1p
+rgrep gate_copy gate_filtered 10k
+cgrep gate_filtered 0 5p
+ebuffer grep 0 gate_filtered 0 1
 vdrep drep 0 pwl(0 0 {tramp0} 0 {tramp1} 1)
 xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
 .csparam tramp0_c=tramp0 tramp1_c=tramp1

@@ -122,10 +122,8 @@ while k <= last_decision_c
   end
   let vp = vcm_c + x / 2
   let vn = vcm_c - x / 2
-  set vp = $&vp
-  set vn = $&vn
-  alter vip dc = $vp
-  alter vin dc = $vn
+  alter vip dc = vp
+  alter vin dc = vn
 
   let k = k + 1
   if k <= last_decision_c

@@ -1,0 +1,37 @@
+* behavioural stand-in for the preamp's common-mode loop, for the cmloop bench test
+* pgate drives a transconductance gm into ro and co at the output common mode, a second pole
+* (r2, c2) follows, and c1 on each output senses it onto cmfb. cg loads the load gates.
+* The transconductance is 1.5 gm while the boost input (ref or smp, chosen by boost_ref) is high.
+* For the noise bench, the outputs also carry a_diff times the input through a noiseless 10 MHz pole,
+* and plus and minus the voltage on a noisy noise_r across noise_c.
+
+.subckt preamp vdd vss inp inn ibias outp outn pgate cmfb vset eq eq_b ref ref_b smp smp_b
++ gm=0.5m ro=10meg co=150f r2=10k c2=159.15f c1=100f cg=600f boost_ref=1
++ a_diff=0 noise_r=1 noise_c=1.5915p
+vvset vset vss 2.35
+vlevel level vss 2.0
+bload oc vset i = {gm} * (1 + 0.5 * ({boost_ref} > 0.5 ? v(ref, vss) : v(smp, vss)) / {vdd}) * (v(pgate, vss) - v(level, vss))
+rout oc vset {ro}
+cout oc vss {co}
+epole pole_in vss oc vss 1
+rpole pole_in pole {r2}
+cpole pole vss {c2}
+ediff difference vss inp inn {a_diff}
+rdiff difference filtered 1k noisy=0
+cdiff filtered vss 15.915p
+rnoise noisy vss {noise_r}
+cnoise noisy vss {noise_c}
+boutp outp vss v = v(pole, vss) + 0.5 * v(filtered, vss) + v(noisy, vss)
+boutn outn vss v = v(pole, vss) - 0.5 * v(filtered, vss) - v(noisy, vss)
+c1a outp cmfb {c1}
+c1b outn cmfb {c1}
+cgate pgate vdd {cg}
+rbias ibias vss 50k
+.ends preamp
+
+.subckt strongarm vdd vss inp inn clk dp dn
+cinp inp vss 5f
+cinn inn vss 5f
+rdp dp vdd 1k
+rdn dn vdd 1k
+.ends strongarm

@@ -103,8 +103,14 @@ prints. `.ci/run` installs what the build and the tests use and calls
 | spice/ | sorrel_trip.spice, the hand-written top cell |
 | benches/ | one ngspice deck for each bench |
 | signoff/ | sorrel_trip.toml, the copy of the locked limits, pending |
-| tests/ | pytest tests, tests/cases/, tests/faults/ |
+| tests/ | pytest tests, tests/cases/ (behavioural stand-ins), tests/faults/ (planted faults) |
 | doc/ | design review table, design notes |
+
+pytest runs every bench deck on behavioural stand-ins of the comparator and of
+the preamp's common-mode loop (tests/cases/), whose offset, ripple coupling,
+delay, common-mode error, loop gain, noise and supply current are known, and
+checks each printed figure against that answer, including a swapped output,
+clock edges out of order and a loop of the wrong sign.
 
 The top cell is hand-written. The preamp schematic was written directly as an
 xschem file, some of its instances by one-off edit scripts that are not kept.
