@@ -32,8 +32,8 @@ and whether it has run.
      - the reference npn tracks the HBT corner, and the tail is a wide, long
        device (400 um by 4 um).
      - npn_tail_saturated at slow_cold, run in CI. The 95 % Vdsat of the tail
-       reads 0.11 to 0.13 V there, so the 0.12 V target is not held at
-       vcm 0.7 V, while the margin stays 160 mV.
+       reads 0.14 to 0.16 V there, so the 0.12 V sizing target is not held,
+       while the margin to the tail's lowest drain voltage stays 131 mV.
    * - R3
      - every decision phase: after the latch fires the outputs run apart,
        saturate a cascode and npn, and pull the tail out of saturation.
@@ -97,9 +97,10 @@ and whether it has run.
        latch has decided, in both polarities.
      - not built yet, listed in signoff/pending (ripple_window). The trip
        bench takes the ripple delay as a parameter. One run at tt over the
-       20 samples with the edge at 1.0 and 1.6 ns gave at most 0.07 mV
-       against 0.05 mV at 0.5 ns, and one sample at 1.0 ns stopped on a
-       timestep too small in an output-clamp npn.
+       20 samples with the edge at 1.0 and 1.6 ns, made before the search
+       inputs were set at full precision, gave at most 0.07 mV against
+       0.05 mV at 0.5 ns in the same revision, and one sample at 1.0 ns
+       stopped on a timestep too small in an output-clamp npn.
    * - S2
      - powerup: the common mode is read 1 ns before the clock edge, before
        ref and eq open and the latch kicks the outputs.

@@ -14,3 +14,7 @@ the output common mode less vset drives cmfb through the 1e11 H inductor,
 which isolates it from 1 kHz up. The bench still voids its run when an output
 is more than 50 mV from vset, and the output common mode at tt sits 0.07 mV
 from vset.
+
+At slow_cold (ss, -40 C) the op with the servo still failed in the first full
+run. The decks now set `.option noopiter`, which goes straight to gmin
+stepping, and the op converges at every corner.

@@ -52,8 +52,8 @@ build/signoff/sorrel_trip/spec/table.md.
 |---|---|---|---|---|---|
 | offset, one sigma of 20 samples | at most 3 mV | 1.52 mV | | | met |
 | clock-to-valid delay at 5 mV | at most 8 ns | 1.61 ns | 1.74 ns | 1.66 ns | met |
-| trip shift under 100 mV, 20 MHz ripple | at most 2 mV | 0.05 mV | 0.05 mV | 0.17 mV | met |
-| the same, stretch | at most 0.5 mV | 0.05 mV | 0.05 mV | 0.17 mV | met (stretch) |
+| trip shift under 100 mV, 20 MHz ripple | at most 2 mV | 0.09 mV | 0.05 mV | 0.17 mV | met |
+| the same, stretch | at most 0.5 mV | 0.09 mV | 0.05 mV | 0.17 mV | met (stretch) |
 | output common mode, cycles 10 to 100 | at most 50 mV | 184 mV | 152 mV | 179 mV | pending |
 | input noise, .noise estimate at 125 C | at most 300 uV | 11.7 uV | 11.4 uV | 12.1 uV | met |
 | supply power, 3.3 V, 25 MHz | at most 2 mW | 1.28 mW | | | met |
@@ -61,7 +61,7 @@ build/signoff/sorrel_trip/spec/table.md.
 | wrong ramp decisions, typical | 0 | 0 | | | met |
 | wrong ramp decisions | 0 | 0 | 0 | 0 | met |
 | largest npn Vce | at most 1.5 V | 1.17 V | 1.18 V | 1.06 V | met |
-| npn tail Vds above Vdsat | at least 0 mV | 202 mV | 160 mV | 281 mV | met |
+| npn tail Vds above Vdsat | at least 0 mV | 186 mV | 131 mV | 265 mV | met |
 | CM loop phase margin | at least 45 deg | 73.4 deg | 74.2 deg | 73.8 deg | met |
 
 The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd low,
@@ -75,7 +75,7 @@ and misses its limit (doc/notes/cm-powerup.rst). What is not built yet is
 listed in signoff/pending.
 
 A run of the trip bench takes about 1.6 CPU minutes. In the clean-clone
-`.ci/run` of this revision the bench runs took 129 CPU minutes, 10 of them
+`.ci/run` of this revision the bench runs took 129 CPU minutes, 9 of them
 the fault's three powerup reruns, and the whole of CI took 19 minutes on
 8 cores.
 
