@@ -18,7 +18,7 @@ common mode that the latch sees.
  inp --1k------->| PMOS pair -> rppd loads -> npn pair -> NMOS cascodes -> pre_p  |--> strongarm --> srlatch --> outp
  inn --1k------->|  I1 = 2 (Vbe + V0) / R_L    tail from ibias   PMOS loads  pre_n |      ^  dp, dn   (buffered
                  |  output clamp, base clamp, vset = vdd - 0.95 V                  |      |            NAND latch) --> outn
-                 |  SC CMFB: C1 senses the outputs, C2 refreshed (ref), charged (smp)  |      |
+                 |  SC CMFB: C1 senses outputs; C2 refreshed (ref), charged (smp)  |      |
                  +------------------------------------^----------------------------+      |
  clk ---------------------------> clkgen: ref, smp, eq and complements, lat -------------+
  ibias (10 uA into the pin)
