@@ -7,8 +7,9 @@ and through the strongArm's integration (lat rising until dp + dn falls below
 1.5 vdd). It is not met. The attempts so far, each a powerup run at tt:
 
 1. First cut: 287 mV. The tail mirrors slewed for 19 cycles after the supply
-   ramp (see bias-start-up.rst) and the equalizer injected charge when eq
-   opened (see equalizer-injection.rst).
+   ramp (see "Bias mirrors slewed for 19 cycles after power-up") and the
+   equalizer injected charge when eq opened (see "Equalizer charge moved the
+   common mode before the latch fired").
 2. Gate follower on the mirrors, C2 at three times C1, equalizer at half
    width with dummies: 184 mV at tt, 152 mV at slow_cold and 179 mV at
    fast_hot in the first full `signoff run`. The hold start is the worst:

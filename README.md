@@ -71,8 +71,8 @@ specification's definition (output noise from 10 kHz to 1 GHz over the gain
 at 10 kHz) and is an estimate from .noise, since ngspice has no periodic
 noise analysis. The output common mode is sampled 1 ns before each rising
 clock edge, just before lat rises and through the strongArm's integration,
-and misses its limit (doc/notes/cm-powerup.rst). What is not built yet is
-listed in signoff/pending.
+and misses its limit (design note "Output common mode after power-up misses
+its limit"). What is not built yet is listed in signoff/pending.
 
 A run of the trip bench takes about 1.6 CPU minutes. In the clean-clone
 `.ci/run` of this revision the bench runs took 129 CPU minutes, 9 of them
