@@ -9,7 +9,7 @@ iib vdd ibias 10u
 vclk clksrc 0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clksrc clk 50
 
-* +-5 mV, changed at the start of every other reset phase
+* +-5 mV, changed at the start of every reset phase
 vip ip 0 pulse({vcm-2.5m} {vcm+2.5m} {tfirst-20n} 0.2n 0.2n {tclk-0.2n} {2*tclk})
 vin in 0 pulse({vcm+2.5m} {vcm-2.5m} {tfirst-20n} 0.2n 0.2n {tclk-0.2n} {2*tclk})
 rip ip inp 1k
