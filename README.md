@@ -74,10 +74,11 @@ clock edge, just before lat rises and through the strongArm's integration,
 and misses its limit (design note "Output common mode after power-up misses
 its limit"). What is not built yet is listed in signoff/pending.
 
-A run of the trip bench takes about 1.6 CPU minutes. In two clean-clone runs
-of `.ci/run` on this revision the bench runs took 129 and 137 CPU minutes,
-about 10 of them the fault's three powerup reruns, and the whole of CI took
-19 and 20 minutes on 8 cores. The figures were the same in both.
+A run of the trip bench takes 1.5 to 1.8 CPU minutes. In the three
+clean-clone runs of `.ci/run` made while this revision was closed, whose
+netlists and benches were the same, the bench runs took 129 to 150 CPU
+minutes, about 10 of them the fault's three powerup reruns, and the whole of
+CI took 19 to 22 minutes on 8 cores. The figures were the same in all three.
 
 ## Use
 
