@@ -74,7 +74,7 @@ clock edge, just before lat rises and through the strongArm's integration,
 and misses its limit (design note "Output common mode after power-up misses
 its limit"). What is not built yet is listed in signoff/pending.
 
-A run of the trip bench takes 1.5 to 1.8 CPU minutes. In the three
+A run of the trip bench takes 1.5 to 2.4 CPU minutes. In the three
 clean-clone runs of `.ci/run` made while this revision was closed, whose
 netlists and benches were the same, the bench runs took 129 to 150 CPU
 minutes, about 10 of them the fault's three powerup reruns, and the whole of
