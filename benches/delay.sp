@@ -26,7 +26,7 @@ con outn 0 50f
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(xdut.ref) v(xdut.eq) v(xdut.lat) v(xdut.smp)
+save v(outp) v(outn) v(xdut.ref) v(xdut.eq) v(xdut.lat) v(xdut.smp)
 let trip = 0
 let step = 5.12m
 let invalid = 0
@@ -44,8 +44,6 @@ while k < fall_step_c
     if abs(decision) < 0.5 * vdd_c
       let invalid = invalid + 1
     end
-  end
-  if k >= search_start_c
     if k < search_start_c + search_steps_c
       if decision > 0
         let trip = trip - step

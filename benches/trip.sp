@@ -52,7 +52,16 @@ let step = coarse
 let da = vector(10) * 0
 let fine_step = vector(10) * 0 + fine
 let invalid = 0
-let x = 0
+
+* owner of each decision: the ripple search that it belongs to, or -1
+let owner = vector(last_decision_c + 2) * 0 - 1
+let m = 0
+while m < 5 * fine_steps_c
+  let owner[set_a_c + m] = m - 5 * floor(m / 5)
+  let owner[set_b_c + m] = 5 + m - 5 * floor(m / 5)
+  let m = m + 1
+end
+
 let k = 1
 let t_read = tfirst_c + 19.9n
 set t_stop = $&t_read
@@ -81,24 +90,12 @@ while k <= last_decision_c
         let trip = trip + step
       end
       let step = step / 2
-      let x = trip
     end
   end
 
   * interleaved ripple searches, search i takes every fifth decision of its set
-  let set = -1
-  if k >= set_a_c
-    if k < set_a_c + 5 * fine_steps_c
-      let set = 0
-      let j = k - set_a_c
-    end
-  end
-  if k >= set_b_c
-    let set = 5
-    let j = k - set_b_c
-  end
-  if set > -0.5
-    let i = set + j - 5 * floor(j / 5)
+  let i = owner[k]
+  if i > -0.5
     if down > 0.5
       let da[i] = da[i] - fine_step[i]
     else
@@ -108,17 +105,10 @@ while k <= last_decision_c
   end
 
   * input for the next decision
-  let next = k + 1
   let x = trip
-  if next >= set_a_c
-    if next < set_a_c + 5 * fine_steps_c
-      let j = next - set_a_c
-      let x = trip + da[j - 5 * floor(j / 5)]
-    end
-  end
-  if next >= set_b_c
-    let j = next - set_b_c
-    let x = trip + da[5 + j - 5 * floor(j / 5)]
+  let i = owner[k + 1]
+  if i > -0.5
+    let x = trip + da[i]
   end
   let vp = vcm_c + x / 2
   let vn = vcm_c - x / 2

@@ -22,7 +22,12 @@ def run_bench(tmp_path, bench, standin=STANDIN, source=None, **params):
     assert count == 1
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+    return simulate(deck)
+
+
+def simulate(deck):
+    """Run a deck in its own folder and return the figures that it printed, and all of its output."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
                             timeout=600, env={**os.environ, "PDK": "ihp-sg13g2"})
     output = result.stdout + result.stderr
     figures = {name: float(value) for name, value in
@@ -133,12 +138,7 @@ def run_cmloop(tmp_path, bench="cmloop", **params):
     bias_text, count = re.subn(r"^(xpre .* preamp)$", rf"\1 {settings}", bias.read_text(), flags=re.M)
     assert count == 1
     bias.write_text(bias_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=600)
-    output = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in
-               re.findall(r"^([a-z_]+) = ([-+0-9.eE]+)\s*$", output, flags=re.M)}
-    return figures, output
+    return simulate(deck)
 
 
 @pytest.mark.parametrize("boost_ref", [1, 0])
@@ -194,9 +194,8 @@ def replica_vdsat(tmp_path):
                     "xt d g 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u\n"
                     ".control\ndc vd 0 1 1m\nlet id = -i(vd)\nlet i95 = 0.95 * id[length(id) - 1]\n"
                     "meas dc vdsat when id=i95\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=600, env={**os.environ, "PDK": "ihp-sg13g2"})
-    return float(re.search(r"^vdsat\s+=\s+([-+0-9.eE]+)", result.stdout, flags=re.M).group(1))
+    _, output = simulate(deck)
+    return float(re.search(r"^vdsat\s+=\s+([-+0-9.eE]+)", output, flags=re.M).group(1))
 
 
 def run_ramp(tmp_path, **params):
