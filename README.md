@@ -74,11 +74,11 @@ clock edge, just before lat rises and through the strongArm's integration,
 and misses its limit (design note "Output common mode after power-up misses
 its limit"). What is not built yet is listed in signoff/pending.
 
-A run of the trip bench takes 1.5 to 2.4 CPU minutes. In the three
-clean-clone runs of `.ci/run` made while this revision was closed, whose
-netlists and benches were the same, the bench runs took 129 to 150 CPU
+A run of the trip bench takes 1.5 to 2.4 CPU minutes. In the four
+clean-clone runs of `.ci/run` made while this revision was closed, with the
+same netlists and bench measurements, the bench runs took 129 to 160 CPU
 minutes, about 10 of them the fault's three powerup reruns, and the whole of
-CI took 19 to 22 minutes on 8 cores. The figures were the same in all three.
+CI took 19 to 23 minutes on 8 cores. The figures were the same in all four.
 
 ## Use
 
