@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "xschem"))
 import typeout  # noqa: E402
 
-CELLS = ["clkgen", "strongarm", "srlatch"]
+CELLS = ["preamp", "clkgen", "strongarm", "srlatch"]
 
 
 def areas(text):
@@ -84,6 +84,14 @@ def test_netlist_matches_listing(cell):
                 assert lines[words[1]][1:4] == words[2:5]
                 continue
             line = lines["X" + words[1]]
+            if words[0] == "npn":
+                assert line[1:6] == words[2:6] + ["npn13G2"] and line[6] == words[6]
+                continue
+            if words[0] in ("rppd", "cmim"):
+                assert line[1:3] == words[2:4]
+                assert line[3:5] == ["vss", "rppd"] if words[0] == "rppd" else line[3] == "cap_cmim"
+                assert all(size in line for size in words[4:])
+                continue
             assert line[1:5] == words[2:6]
             assert line[5] == f"sg13_hv_{words[0]}"
             for key in ("w", "l"):

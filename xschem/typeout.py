@@ -13,6 +13,8 @@ TWO_PINS = {"p": (0, -30), "n": (0, 30)}
 FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
 PIN_SYMBOL = {"in": "ipin", "out": "opin", "io": "iopin"}
 OUTER, INNER = 0.34, 0.38
+KINDS = ("nmos", "pmos", "cap", "npn", "rppd", "cmim")
+NPN_PINS = {"c": (20, -30), "b": (-20, 0), "e": (20, 30), "s": (20, 0)}
 
 
 def um(text):
@@ -65,7 +67,7 @@ def parse(path):
             pins = [tuple(w.split(":")) for w in words[1:]]
         elif words[0] == "group":
             rows.append(("group", " ".join(words[1:]), []))
-        elif words[0] in ("nmos", "pmos", "cap"):
+        elif words[0] in KINDS:
             if not rows:
                 raise ValueError(f"{path}: device before any group")
             rows[-1][2].append((words, note.strip()))
@@ -91,6 +93,28 @@ def schematic(cell, pins, rows):
             if kind == "cap":
                 plus, minus, value = words[2:5]
                 sheet.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
+                for pin, net in zip(("p", "n"), (plus, minus)):
+                    dx, dy = TWO_PINS[pin]
+                    sheet.label(x + dx, y + dy, net, False)
+            elif kind == "npn":
+                nets = dict(zip("cbes", words[2:6]))
+                params = dict(w.split("=") for w in words[6:])
+                sheet.lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 "
+                                   f"{{name={name} model=npn13G2 spiceprefix=X Nx={params['Nx']}}}")
+                for pin, net in nets.items():
+                    dx, dy = NPN_PINS[pin]
+                    sheet.label(x + dx, y + dy, net, pin != "b")
+            elif kind in ("rppd", "cmim"):
+                plus, minus = words[2:4]
+                params = dict(w.split("=") for w in words[4:])
+                width, length = params["w"], params["l"]
+                um(width), um(length)
+                if kind == "rppd":
+                    sheet.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={width} "
+                                       f"l={length} model=rppd body=vss spiceprefix=X b=0 m=1}}")
+                else:
+                    sheet.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim "
+                                       f"w={width} l={length} m=1 spiceprefix=X}}")
                 for pin, net in zip(("p", "n"), (plus, minus)):
                     dx, dy = TWO_PINS[pin]
                     sheet.label(x + dx, y + dy, net, False)

@@ -100,7 +100,7 @@ prints. `.ci/run` installs what the build and the tests use and calls
 | Folder | Contents |
 |---|---|
 | xschem/ | the four leaf cells and their symbols |
-| xschem/src/ | listings from which xschem/typeout.py types out clkgen, strongarm and srlatch |
+| xschem/src/ | listings from which xschem/typeout.py types out the four cells |
 | spice/ | sorrel_trip.spice, the hand-written top cell |
 | benches/ | one ngspice deck for each bench |
 | signoff/ | sorrel_trip.toml, the copy of the locked limits, pending |
@@ -113,8 +113,6 @@ delay, common-mode error, loop gain, noise and supply current are known, and
 checks each printed figure against that answer, including a swapped output,
 clock edges out of order and a loop of the wrong sign.
 
-The top cell is hand-written. The preamp schematic was written directly as an
-xschem file, some of its instances by one-off edit scripts that are not kept.
-The clkgen, strongarm and srlatch schematics are typed out from their listings
-by xschem/typeout.py, whose tests check that the committed schematics are
-current.
+The top cell is hand-written. All four leaf schematics are typed out from
+their listings by xschem/typeout.py, whose tests check that the committed
+schematics are current and that xschem's netlists carry every listed device.
