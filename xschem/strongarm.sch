@@ -19,13 +19,13 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {fires the latch, 4 um for a fast first discharge} 80 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M1 l=0.45u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 lab=vss}
-T {input pair, 2 um to keep the kickback onto the preamp small} 780 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=M2 l=0.45u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+T {input pair, 1 um, its channel charge is the kickback onto the preamp} 780 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 lab=xn}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l11 lab=tail}

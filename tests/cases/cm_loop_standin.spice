@@ -5,7 +5,7 @@
 * For the noise bench, the outputs also carry a_diff times the input through a noiseless 10 MHz pole,
 * and plus and minus the voltage on a noisy noise_r across noise_c.
 
-.subckt preamp vdd vss inp inn ibias outp outn pgate cmfb vset eq eq_b ref ref_b smp smp_b
+.subckt preamp vdd vss inp inn ibias outp outn pgate cmfb vset eq eq_b ref ref_b smp smp_b bgate
 + gm=0.5m ro=10meg co=150f r2=10k c2=159.15f c1=100f cg=600f boost_ref=1
 + a_diff=0 noise_r=1 noise_c=1.5915p
 vvset vset vss 2.35
