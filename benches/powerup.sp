@@ -42,6 +42,7 @@ set worst = 0
 set vce_worst = 0
 set vbe_worst = -10
 set vcas_worst = 0
+set missed = 0
 let half = vdd_c / 2
 let both = 1.5 * vdd_c
 set half = $&half
@@ -63,11 +64,25 @@ foreach start 1 2
     set tk = $&tk
     set tb = $&tb
     meas tran e_reset find err at=$tb
+    * a cycle where lat doesn't rise, or neither dp nor dn falls before lat falls, voids the run
+    let tlat = 0
     meas tran tlat when v(xdut.lat)=$half rise=1 td=$tk
+    if tlat < tk
+      let tlat = tk + 1n
+      set missed = 1
+    end
     let tl = tlat - 0.05n
     set tl = $&tl
     set tlat = $&tlat
+    let tdec = 0
     meas tran tdec when dsum=$both fall=1 td=$tlat
+    if tdec < tlat
+      let tdec = tlat + 0.5n
+      set missed = 1
+    end
+    if tdec > tlat + tclk_c / 2
+      set missed = 1
+    end
     set tdec = $&tdec
     meas tran e_lat find err at=$tl
     meas tran e_latch max err from=$tlat to=$tdec
@@ -111,8 +126,12 @@ foreach start 1 2
   end
   destroy all
 end
-let cm_error_mv = 1000 * $worst
-print cm_error_mv
+if $missed > 0
+  echo Error: in some cycle lat did not rise or the latch did not decide, so no common-mode figure is given
+else
+  let cm_error_mv = 1000 * $worst
+  print cm_error_mv
+end
 let vce_max_v = $vce_worst
 let vbe_reverse_max_v = $vbe_worst
 let vcas_max_v = $vcas_worst

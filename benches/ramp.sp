@@ -19,32 +19,57 @@ xdut vdd 0 inp inn clk ibias outp outn sorrel_trip
 cop outp 0 50f
 con outn 0 50f
 
-* replica of the preamp tail at the tail's own gate voltage, drain swept 0 to 1 V through the ramp.
-* The gate voltage is filtered over 50 ns and then buffered, because a filter on the replica's own
-* gate lets its Cgd lift the gate with the drain ramp and reads Vdsat 24 mV low.
-egrep gate_copy 0 xdut.xpreamp.nbias 0 1
-rgrep gate_copy gate_filtered 10k
-cgrep gate_filtered 0 5p
-ebuffer grep 0 gate_filtered 0 1
+* replica of the preamp tail, drain swept 0 to 1 V through the ramp. Its gate is held at the tail's
+* own gate voltage averaged over the two cycles before the ramp, because a copy that follows the gate
+* carries its clock ripple, whose current swamps the output conductance.
+vgrep grep 0 dc 0
 vdrep drep 0 pwl(0 0 {tramp0} 0 {tramp1} 1)
 xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
 .csparam tramp0_c=tramp0 tramp1_c=tramp1
 
-.csparam tfirst_c=tfirst tclk_c=tclk tstop_c='tramp1 + 20n'
+.csparam tfirst_c=tfirst tclk_c=tclk vdd_c=vdd tstop_c='tramp1 + 20n'
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(drep) i(vdrep) v(xdut.xpreamp.e2) v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
+save v(xdut.xpreamp.nbias) v(xdut.lat) v(xdut.dp) v(xdut.dn)
+let t_hold = tramp0_c - 1n
+set t_hold = $&t_hold
+stop when time > $t_hold
 tran 0.5n $&tstop_c 0 1n uic
+let t_gate = t_hold - 2 * tclk_c
+meas tran tail_gate avg v(xdut.xpreamp.nbias) from=$&t_gate to=$t_hold
+alter vgrep dc = tail_gate
+delete all
+resume
 
-* decisions: read 18 ns after each rising edge, on the input at that edge
+* decisions: read 18 ns after each rising edge, on the input at that edge. The strongArm must decide
+* in each: dp and dn high as lat rises, one of them low before the clock falls.
 let vd = v(inp) - v(inn)
 let dec = v(outp) - v(outn)
+let half = vdd_c / 2
 let errors = 0
+let missed = 0
 let k = 11
 while k <= 110
   let tk = tfirst_c + (k - 1) * tclk_c
   let tr = tk + 18n
+  let t1 = tk + tclk_c / 2 - 1n
+  let lat_up = 0
+  meas tran lat_up when v(xdut.lat)=$&half rise=1 from=$&tk to=$&t1
+  meas tran dp_lat find v(xdut.dp) at=$&lat_up
+  meas tran dn_lat find v(xdut.dn) at=$&lat_up
+  meas tran dp_end find v(xdut.dp) at=$&t1
+  meas tran dn_end find v(xdut.dn) at=$&t1
+  if lat_up < tk
+    echo Error: cycle $&k: lat did not rise
+    let missed = missed + 1
+  else
+    if dp_lat < half | dn_lat < half | abs(dp_end - dn_end) < half
+      echo Error: cycle $&k: no strongArm decision after lat rose. dp went from $&dp_lat V to $&dp_end V and dn from $&dn_lat V to $&dn_end V
+      let missed = missed + 1
+    end
+  end
   set tk = $&tk
   set tr = $&tr
   meas tran vd_k find vd at=$tk
@@ -62,7 +87,9 @@ while k <= 110
   end
   let k = k + 1
 end
-print errors
+if missed = 0
+  print errors
+end
 
 * npn collector-emitter voltages and the tail drain through whole cycles, from cycle 10 on
 let t10 = tfirst_c + 8 * tclk_c + 20n
@@ -82,14 +109,40 @@ foreach vce vce1 vce2 vceb vceo vcer
 end
 print vce_max_v
 meas tran tail_vds_min min v(xdut.xpreamp.e2) from=$t10 to=$tend
+let tail_vds_min_mv = tail_vds_min * 1000
+print tail_vds_min_mv
 
-* tail saturation voltage: replica drain voltage at 95 % of its current at 1 V
-meas tran i_full find i(vdrep) at=$&tramp1_c
-let i95 = 0.95 * i_full
-set i95 = $&i95
-meas tran t95 when i(vdrep)=$i95 cross=1
-set t95 = $&t95
-meas tran tail_vdsat find v(drep) at=$t95
+* tail saturation voltage: the replica's drain voltage above which its output conductance stays within
+* twice its value at 1 V. The conductance comes from the mean current of 5 mV slices of the sweep,
+* which averages out the integrator's noise on the drain capacitance current at short time steps.
+let slices = 200
+let slice_v = 1 / slices
+let slice_t = (tramp1_c - tramp0_c) / slices
+let current = vector(slices)
+let j = 0
+while j < slices
+  let ta = tramp0_c + j * slice_t
+  let tb = ta + slice_t
+  meas tran slice_i avg i(vdrep) from=$&ta to=$&tb
+  let current[j] = -slice_i
+  let j = j + 1
+end
+let gds = vector(slices - 1)
+let j = 0
+while j < slices - 1
+  let gds[j] = (current[j + 1] - current[j]) / slice_v
+  let j = j + 1
+end
+let gds_limit = 2 * gds[slices - 2]
+let tail_vdsat = 0
+let j = slices - 3
+while j >= 0
+  if gds[j] > gds_limit
+    let tail_vdsat = (j + 1 + (gds[j] - gds_limit) / (gds[j] - gds[j + 1])) * slice_v
+    break
+  end
+  let j = j - 1
+end
 let tail_margin_mv = (tail_vds_min - tail_vdsat) * 1000
 print tail_margin_mv
 rusage time

@@ -4,30 +4,35 @@ sorrel_trip trip point and its shift under supply ripple
 
 * schedule in decisions, decision k at the rising clock edge tfirst + (k - 1) tclk
 .param tclk=40n tfirst=120n
-.param coarse_start=11 coarse_steps=11 ripple_on=22 set_a=27 fine_steps=8
-.param set_b='set_a + 5 * fine_steps + 5'
-.param last_decision='set_b + 5 * fine_steps - 1'
-.param tstop='tfirst + last_decision * tclk + 1n'
+.param coarse_start=6 coarse_steps=11 fine_steps=8 ripple_settle=5
+.param ripple_on='coarse_start + coarse_steps' set_a='ripple_on + ripple_settle'
+.param set_b='set_a + 5 * fine_steps + ripple_settle'
+.param ripple_end='set_b + 5 * fine_steps - 1'
+.param repeat_start='ripple_end + 3' repeat_steps=4
+.param last_decision='repeat_start + repeat_steps - 1'
+.param tstop='tfirst + (last_decision - 1) * tclk + 20n'
 .csparam tfirst_c=tfirst tclk_c=tclk vcm_c=vcm vdd_c=vdd
 .csparam coarse_start_c=coarse_start coarse_steps_c=coarse_steps set_a_c=set_a set_b_c=set_b
-.csparam fine_steps_c=fine_steps last_decision_c=last_decision tstop_c=tstop
+.csparam fine_steps_c=fine_steps repeat_start_c=repeat_start last_decision_c=last_decision tstop_c=tstop
 
 * ripple: 100 mV pk-pk, 20 MHz, 1 ns edges, rising ripple_delay after the clock edge of decision set_a
-* (edge centre to clock 50 %) and, once inverted 5 decisions before set_b, falling as late after that
-* of set_b. It is switched on and inverted 2.5 ns off its edges, where it is flat.
+* (edge centre to clock 50 %) and, once inverted ripple_settle decisions before set_b, falling as late
+* after that of set_b. It is switched on, inverted and switched off 2.5 ns off its edges, where it is flat.
 .param ripple_delay=0.5n
 .param edge_delay={ripple_delay}
 .param t_on='tfirst + (ripple_on - 1) * tclk + edge_delay + 2.5n'
 .param t0a='tfirst + (set_a - 1) * tclk + edge_delay - 0.5n'
 .param t0b='tfirst + (set_b - 1) * tclk - 25n + edge_delay - 0.5n'
-.param t_inv='tfirst + (set_b - 6) * tclk + edge_delay + 2.5n'
+.param t_inv='tfirst + (set_b - ripple_settle - 1) * tclk + edge_delay + 2.5n'
+.param t_off='tfirst + ripple_end * tclk + edge_delay + 2.5n'
 .func ramp1(x) {min(max(x / 1n, 0), 1)}
 .func phase(t, t0) {t - t0 - 50n * floor((t - t0) / 50n)}
 .func square(t, t0) {-50m + 100m * (ramp1(phase(t, t0)) - ramp1(phase(t, t0) - 25n))}
 
 * supply ramp, ripple, bias and clock
 vsupply vdd_dc 0 pwl(0 0 100n {vdd})
-bripple vdd vdd_dc v = ramp1(time - t_on) * ((1 - ramp1(time - t_inv)) * square(time, t0a) + ramp1(time - t_inv) * square(time, t0b))
+bripple vdd vdd_dc v = ramp1(time - t_on) * (1 - ramp1(time - t_off))
++ * ((1 - ramp1(time - t_inv)) * square(time, t0a) + ramp1(time - t_inv) * square(time, t0b))
 iib vdd ibias 10u
 vclk clksrc 0 pulse(0 {vdd} {tfirst - 0.1n} 0.2n 0.2n {tclk / 2 - 0.2n} {tclk})
 rclk clksrc clk 50
@@ -44,11 +49,13 @@ con outn 0 50f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd)
+save v(outp) v(outn) v(vdd) v(xdut.lat) v(xdut.dp) v(xdut.dn)
 let coarse = 10.24m
 let fine = 1.28m
 let trip = 0
 let step = coarse
+let again = 0
+let again_step = 40u
 let da = vector(10) * 0
 let fine_step = vector(10) * 0 + fine
 let invalid = 0
@@ -104,11 +111,24 @@ while k <= last_decision_c
     let fine_step[i] = fine_step[i] / 2
   end
 
+  * offset search again without ripple, from the trip point found, 40 uV first
+  if k >= repeat_start_c
+    if down > 0.5
+      let again = again - again_step
+    else
+      let again = again + again_step
+    end
+    let again_step = again_step / 2
+  end
+
   * input for the next decision
   let x = trip
   let i = owner[k + 1]
   if i > -0.5
     let x = trip + da[i]
+  end
+  if k + 1 >= repeat_start_c
+    let x = trip + again
   end
   let vp = vcm_c + x / 2
   let vn = vcm_c - x / 2
@@ -123,6 +143,31 @@ while k <= last_decision_c
     stop when time > $t_stop
     resume
   end
+end
+
+* strongArm decision in every searched cycle: dp and dn high as lat rises, one of them low before the clock falls
+let half = vdd_c / 2
+let missed = 0
+let k = coarse_start_c
+while k <= last_decision_c
+  let t0 = tfirst_c + (k - 1) * tclk_c
+  let t1 = t0 + tclk_c / 2 - 1n
+  let lat_up = 0
+  meas tran lat_up when v(xdut.lat)=$&half rise=1 from=$&t0 to=$&t1
+  meas tran dp_lat find v(xdut.dp) at=$&lat_up
+  meas tran dn_lat find v(xdut.dn) at=$&lat_up
+  meas tran dp_end find v(xdut.dp) at=$&t1
+  meas tran dn_end find v(xdut.dn) at=$&t1
+  if lat_up < t0
+    echo Error: cycle $&k: lat did not rise
+    let missed = missed + 1
+  else
+    if dp_lat < half | dn_lat < half | abs(dp_end - dn_end) < half
+      echo Error: cycle $&k: no strongArm decision after lat rose. dp went from $&dp_lat V to $&dp_end V and dn from $&dn_lat V to $&dn_end V
+      let missed = missed + 1
+    end
+  end
+  let k = k + 1
 end
 
 * a search that ends within its last step of its range's edge never crossed the trip point
@@ -141,20 +186,29 @@ while i < 10
   end
   let i = i + 1
 end
+let again_mv = (trip + again) * 1e3
 echo ripple searches, mV from the trip point: $&da
+echo trip point $&offset_mv mV before the ripple searches and $&again_mv mV after them
+let void = missed
 if invalid > 0
   echo Error: $&invalid searched decisions had outp and outn less than vdd/2 apart
-else
-  if abs(trip) > coarse_edge - 1u
-    echo Error: the offset search ended at the edge of its range
-  else
-    print offset_mv
-    if ended > 0
-      echo Error: $&ended ripple searches ended at the edge of their range
-    else
-      print shift_mv
-    end
-  end
+  let void = void + 1
+end
+if abs(trip) > coarse_edge - 1u
+  echo Error: the offset search ended at the edge of its range
+  let void = void + 1
+end
+if abs(again) > 20u
+  echo Error: the trip point moved by more than 20 uV between the searches before and after the ripple
+  let void = void + 1
+end
+if ended > 0
+  echo Error: $&ended ripple searches ended at the edge of their range
+  let void = void + 1
+end
+if void = 0
+  print offset_mv
+  print shift_mv
 end
 rusage time
 .endc

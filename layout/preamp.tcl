@@ -300,6 +300,9 @@ channel c3 108.6 {vss vdd nbias pb ng pg cs1 b1 b2 inp inn outp outn pgate vcas 
 
 ring 0 0 233.5 211.0
 tap r1 ptap vss 0.35 233.15
+# a second strip above the nmos row, whose 20 um fingers would leave N+ over 20 um from the first (LU.b)
+row r1top 27.7 c1
+tap r1top ptap vss 0.35 233.15
 tap r2 ptap vss 144.5 184.2 183.6
 well r3 3.0 26.88 10
 tap r3 ntap cs1 3.62 26.26

@@ -179,6 +179,35 @@ def check_wide_spacing(regions, dbu):
     return figures, errors
 
 
+def subcircuit_ports(path, cell_name):
+    """Ports of the subcircuit cell_name in a SPICE netlist, continuation lines joined."""
+    try:
+        with open(path, errors="replace") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell_name.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise InputError(f"{path} has no subcircuit {cell_name}")
+
+
+def unlabelled_ports(layout, cell, ports):
+    # a port counts as labelled by a text on any layer of the top cell itself
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            labels.add(shape.text.string.lower())
+    return [port for port in ports if port not in labels]
+
+
 def print_figures(figures):
     for name, value in figures.items():
         if isinstance(value, float):
@@ -193,13 +222,25 @@ def main(argv=None):
         description="Check LU.b and the wide-line spacing rules of SG13G2 on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell, when the GDS holds more than one")
+    parser.add_argument("--netlist", help="SPICE netlist whose subcircuit of the top cell's name gives the "
+                        "ports that must be labelled in the top cell")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="exit 0 once measured and list each violation as 'violation:', for a run whose limits "
+                        "are held by rows of its own")
     args = parser.parse_args(argv)
 
     try:
         layout, cell = load(args.gds, args.cell)
+        ports = subcircuit_ports(args.netlist, cell.name) if args.netlist else []
     except InputError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 2
+    if args.netlist:
+        missing = unlabelled_ports(layout, cell, ports)
+        print(f"ports_unlabelled = {len(missing)}")
+        if missing:
+            print(f"Error: ports of {cell.name} with no label in the top cell: {', '.join(missing)}", file=sys.stderr)
+            return 2
 
     # a failure inside klayout exits 2, so it is never taken for a rule violation
     try:
@@ -215,8 +256,8 @@ def main(argv=None):
     print_figures(lu_figures)
     print_figures(spacing_figures)
     for error in lu_errors + spacing_errors:
-        print(f"Error: {error}")
-    return 1 if lu_errors or spacing_errors else 0
+        print(f"{'violation' if args.measure_only else 'Error'}: {error}")
+    return 1 if (lu_errors or spacing_errors) and not args.measure_only else 0
 
 
 if __name__ == "__main__":

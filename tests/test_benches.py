@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
 INCLUDE = ".include ../spice/sorrel_trip.spice"
+NUMBER = r"([-+0-9.eE]+)"
 
 
 def run_bench(tmp_path, bench, standin=STANDIN, source=None, **params):
@@ -31,12 +32,28 @@ def simulate(deck):
                             timeout=600, env={**os.environ, "PDK": "ihp-sg13g2"})
     output = result.stdout + result.stderr
     figures = {name: float(value) for name, value in
-               re.findall(r"^([a-z_]+) = ([-+0-9.eE]+)\s*$", output, flags=re.M)}
+               re.findall(rf"^([a-z_]+) = {NUMBER}\s*$", output, flags=re.M)}
     return figures, output
 
 
 def errors(output):
     return [line for line in output.splitlines() if line.startswith("Error")]
+
+
+def voided(figures, output, *names):
+    """The run printed an Error line and none of the figures named."""
+    return bool(errors(output)) and not any(name in figures for name in names)
+
+
+def echoed(pattern, output):
+    """The numbers of the one line that matches pattern."""
+    lines = re.findall(rf"^{pattern}\s*$", output, flags=re.M)
+    assert len(lines) == 1, lines
+    return [float(value) for value in lines[0]]
+
+
+def trip_points(output):
+    return echoed(rf"trip point {NUMBER} mV before the ripple searches and {NUMBER} mV after them", output)
 
 
 def test_trip_finds_a_known_offset_and_shift(tmp_path):
@@ -58,14 +75,19 @@ def test_trip_reports_the_larger_shift_in_either_order(tmp_path, up, down):
 
 def test_trip_voids_a_swapped_output(tmp_path):
     figures, output = run_bench(tmp_path, "trip", offset="1m", swap=1)
-    assert "offset_mv" not in figures and "shift_mv" not in figures
-    assert errors(output)
+    assert voided(figures, output, "offset_mv", "shift_mv")
 
 
 def test_trip_voids_an_offset_beyond_its_range(tmp_path):
     figures, output = run_bench(tmp_path, "trip", offset="30m")
-    assert "offset_mv" not in figures
-    assert errors(output)
+    assert voided(figures, output, "offset_mv", "shift_mv")
+
+
+def test_trip_voids_a_shift_beyond_the_ripple_search_range(tmp_path):
+    # 5 mV of shift against the ripple searches' 2.55 mV
+    figures, output = run_bench(tmp_path, "trip", offset="1m", coupling_up=0.1, coupling_down=0.1)
+    assert voided(figures, output, "offset_mv", "shift_mv")
+    assert any("ripple searches ended at the edge" in line for line in errors(output))
 
 
 def test_trip_fails_without_a_comparator(tmp_path):
@@ -75,12 +97,52 @@ def test_trip_fails_without_a_comparator(tmp_path):
     assert "offset_mv" not in figures and "shift_mv" not in figures
 
 
+# The trip point is searched in cycles 6 to 16 and again in cycles 109 to 112, about 3.85 us later.
+@pytest.mark.parametrize("drift, moved", [("0", 0), ("-15u", -0.058), ("15u", 0.058)])
+def test_trip_voids_a_trip_point_that_drifts(tmp_path, drift, moved):
+    figures, output = run_bench(tmp_path, "trip", offset="1.3m", drift=drift)
+    before, after = trip_points(output)
+    # each search lands within its last step, 10 uV and 5 uV
+    assert after - before == pytest.approx(moved, abs=0.016)
+    if moved:
+        assert voided(figures, output, "offset_mv", "shift_mv")
+        assert any("moved by more than 20 uV" in line for line in errors(output))
+    else:
+        assert not errors(output)
+        assert figures["offset_mv"] == pytest.approx(1.3, abs=0.011)
+
+
+@pytest.mark.parametrize("bench, cycle", [("trip", 9), ("trip", 40), ("trip", 111), ("delay", 9), ("delay", 33),
+                                          ("ramp", 57), ("power", 20)])
+def test_a_missed_decision_voids_the_run(tmp_path, bench, cycle):
+    """Neither dp nor dn falls in one cycle, and the outputs repeat the decision before."""
+    names = {"trip": ["offset_mv", "shift_mv"], "delay": ["trip_mv", "tcv_ns", "hysteresis_mv", "clock_gap_ns"],
+             "ramp": ["errors"], "power": ["supply_mw"]}[bench]
+    run = run_ramp if bench == "ramp" else lambda path, **params: run_bench(path, bench, **params)
+    figures, output = run(tmp_path, miss=cycle)
+    assert voided(figures, output, *names)
+    assert any(line.startswith(f"Error: cycle {cycle}: no strongArm decision") for line in errors(output))
+
+
+@pytest.mark.parametrize("bench", ["trip", "delay", "power"])
+def test_a_lat_that_never_rises_voids_the_run(tmp_path, bench):
+    figures, output = run_bench(tmp_path, bench, lat_stuck=1)
+    assert any("lat did not rise" in line for line in errors(output))
+
+
 # The stand-in's adc bridge sees the clock edge at the next time point, which adds up to 0.05 ns.
-@pytest.mark.parametrize("rise_p, rise_n", [("0.2n", "1n"), ("1n", "0.2n")])
-def test_delay_takes_the_slower_output(tmp_path, rise_p, rise_n):
-    # 2.5 ns to the flop's output, then half of the slower 1 ns edge
-    figures, output = run_bench(tmp_path, "delay", offset="0.7m", rise_time=rise_p, rise_time_n=rise_n)
+@pytest.mark.parametrize("slow, rising, falling", [
+    ("rise_time", 3.025, 2.625),       # outp rising at the rising step
+    ("fall_time_n", 3.025, 2.625),     # outn falling at the rising step
+    ("rise_time_n", 2.625, 3.025),     # outn rising at the falling step
+    ("fall_time", 2.625, 3.025),       # outp falling at the falling step
+])
+def test_delay_takes_the_latest_output_crossing(tmp_path, slow, rising, falling):
+    # 2.5 ns to the flop's output, then half of a 1 ns edge or of a 0.2 ns one
+    figures, output = run_bench(tmp_path, "delay", offset="0.7m", **{slow: "1n"})
     assert not errors(output)
+    valid = echoed(rf"valid {NUMBER} ns after the rising step and {NUMBER} ns after the falling step", output)
+    assert valid == pytest.approx([rising, falling], abs=0.03)
     assert figures["tcv_ns"] == pytest.approx(3.025, abs=0.03)
 
 
@@ -90,9 +152,68 @@ def test_delay_of_equal_edges(tmp_path):
     assert figures["tcv_ns"] == pytest.approx(1.325, abs=0.03)
 
 
+def test_delay_counts_from_the_clock_pin(tmp_path):
+    # 20 pF on clk behind the 50 ohm source delays its 50 % point by about 0.75 ns, and the stand-in with it
+    figures, output = run_bench(tmp_path, "delay", clk_load="20p")
+    assert not errors(output)
+    assert figures["tcv_ns"] == pytest.approx(2.625, abs=0.03)
+
+
+@pytest.mark.parametrize("offset", ["0.7m", "-3.3m"])
+def test_delay_finds_the_trip_point(tmp_path, offset):
+    figures, output = run_bench(tmp_path, "delay", offset=offset)
+    assert not errors(output)
+    # 8 steps from 5.12 mV end within 40 uV
+    assert figures["trip_mv"] == pytest.approx(float(offset.rstrip("m")), abs=0.041)
+
+
+@pytest.mark.parametrize("params", [dict(offset="12m"), dict(offset="0.7m", swap=1)])
+def test_delay_voids_a_search_that_never_crosses(tmp_path, params):
+    figures, output = run_bench(tmp_path, "delay", **params)
+    assert voided(figures, output, "trip_mv", "tcv_ns", "hysteresis_mv", "clock_gap_ns")
+    assert any("edge of its range" in line for line in errors(output))
+
+
+def test_delay_fails_without_a_comparator(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no comparator here\n")
+    figures, output = run_bench(tmp_path, "delay", standin=empty)
+    assert not {"trip_mv", "tcv_ns", "hysteresis_mv", "clock_gap_ns"} & set(figures)
+
+
+@pytest.mark.parametrize("hysteresis", [0.1, -0.1, 0, 0.23])
+def test_delay_measures_a_known_hysteresis(tmp_path, hysteresis):
+    """The stand-in's trip point sits hysteresis / 2 above its offset after a low decision, below it after a high."""
+    figures, output = run_bench(tmp_path, "delay", offset="0.7m", hysteresis=f"{hysteresis}m")
+    assert not errors(output)
+    _, below, above = echoed(rf"trip point {NUMBER} mV: {NUMBER} mV after decisions below it and {NUMBER} mV"
+                             " after decisions above it", output)
+    # each side lands within its last step of 10 uV
+    assert below == pytest.approx(0.7 + hysteresis / 2, abs=0.011)
+    assert above == pytest.approx(0.7 - hysteresis / 2, abs=0.011)
+    assert figures["hysteresis_mv"] == pytest.approx(abs(hysteresis), abs=0.021)
+
+
+def test_delay_voids_a_hysteresis_beyond_its_range(tmp_path):
+    figures, output = run_bench(tmp_path, "delay", offset="0.7m", hysteresis="1m")
+    assert voided(figures, output, "trip_mv", "tcv_ns", "hysteresis_mv", "clock_gap_ns")
+
+
+@pytest.mark.parametrize("params, gap", [
+    (dict(), 0.4),
+    (dict(lat_gap="0.05n"), 0.05),     # eq opening to lat rising
+    (dict(eq_gap="0.3n"), 0.3),        # lat falling to eq closing
+    (dict(lat_gap="0.3n", eq_gap="0.05n"), 0.05),
+])
+def test_delay_reports_the_smallest_clock_gap(tmp_path, params, gap):
+    figures, output = run_bench(tmp_path, "delay", **params)
+    assert not errors(output)
+    assert figures["clock_gap_ns"] == pytest.approx(gap, abs=0.005)
+
+
 def test_delay_voids_clkgen_edges_out_of_order(tmp_path):
     figures, output = run_bench(tmp_path, "delay", eq_lead=1)
-    assert "tcv_ns" not in figures
+    assert voided(figures, output, "tcv_ns", "clock_gap_ns")
     assert any("out of order" in line for line in errors(output))
 
 
@@ -101,6 +222,19 @@ def test_power_of_a_known_current(tmp_path):
     figures, output = run_bench(tmp_path, "power", supply_current="1m")
     assert not errors(output)
     assert figures["supply_mw"] == pytest.approx(3.3 * 1.01, rel=2e-3)
+
+
+def test_power_voids_decisions_that_do_not_alternate(tmp_path):
+    # 6 mV of offset against +-5 mV of input: every decision is low
+    figures, output = run_bench(tmp_path, "power", supply_current="1m", offset="6m")
+    assert voided(figures, output, "supply_mw")
+
+
+def test_power_fails_without_a_comparator(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no comparator here\n")
+    figures, output = run_bench(tmp_path, "power", standin=empty)
+    assert "supply_mw" not in figures
 
 
 @pytest.mark.parametrize("cm_error, spike, spike_at, expected", [
@@ -116,6 +250,43 @@ def test_powerup_samples_the_common_mode(tmp_path, cm_error, spike, spike_at, ex
     assert figures["cm_error_mv"] == pytest.approx(expected, abs=1)
 
 
+@pytest.mark.parametrize("cycle, spike_at, start, expected", [
+    (9, "0.95n", 0, 20),       # cycle 9's integration is not sampled
+    (9, "38.96n", 0, 80),      # 1 ns before cycle 10's edge is
+    (10, "0.95n", 0, 80),
+    (100, "0.95n", 0, 80),
+    (100, "38.96n", 0, 20),    # 1 ns before cycle 101's edge is not
+    (101, "0.95n", 0, 20),
+    (50, "0.95n", 1, 80),      # in the first start only
+    (50, "0.95n", 2, 80),      # in the second start only, cmfb held at vdd through the ramp
+])
+def test_powerup_samples_cycles_10_to_100_of_both_starts(tmp_path, cycle, spike_at, start, expected):
+    figures, output = run_bench(tmp_path, "powerup", cm_error="20m", spike="60m", spike_at=spike_at,
+                                spike_cycle=cycle, spike_start=start)
+    assert not errors(output)
+    assert figures["cm_error_mv"] == pytest.approx(expected, abs=1)
+
+
+def test_powerup_fails_when_lat_never_rises(tmp_path):
+    figures, output = run_bench(tmp_path, "powerup", cm_error="20m", lat_stuck=1)
+    assert voided(figures, output, "cm_error_mv")
+
+
+@pytest.mark.parametrize("nodes, figure, expected", [
+    (dict(vce1=1.3), "vce_max_v", 1.3),
+    (dict(vcer=1.4), "vce_max_v", 1.4),
+    (dict(vceo=-1.3), "vce_max_v", 1.3),
+    (dict(), "vbe_reverse_max_v", -0.7),            # e2 - b2 = 0.4 - (1.2 - 0.1)
+    (dict(vceb=1.0), "vbe_reverse_max_v", 0.2),     # b2 at 0.2 V under e2 at 0.4 V
+    (dict(vceb=-1.0), "vbe_reverse_max_v", -0.8),   # b2 lifted: then b1 is the nearer, 0.8 V over e2
+    (dict(), "vcas_max_v", 1.6),
+])
+def test_powerup_reports_the_npn_voltages(tmp_path, nodes, figure, expected):
+    figures, output = run_bench(tmp_path, "powerup", cm_error="20m", **nodes)
+    assert not errors(output)
+    assert figures[figure] == pytest.approx(expected, abs=2e-3)
+
+
 def loop_phase_margin(gm, ro=10e6, co=150e-15, r2=10e3, c2=159.15e-15, c1=100e-15, cg=600e-15, cw=2e-15):
     """Phase margin of the stand-in's loop, worked out directly."""
     f = np.logspace(3, 10, 200001)
@@ -125,9 +296,10 @@ def loop_phase_margin(gm, ro=10e6, co=150e-15, r2=10e3, c2=159.15e-15, c1=100e-1
     return 180 + np.degrees(np.angle(loop[unity]))
 
 
-def run_cmloop(tmp_path, bench="cmloop", **params):
-    for name in (f"{bench}.sp", "preamp_bias.inc", "preamp_bias_search.inc"):
-        shutil.copy(ROOT / "benches" / name, tmp_path / name)
+def run_cmloop(tmp_path, bench="cmloop", input_offset=None, **params):
+    shutil.copy(ROOT / "benches" / f"{bench}.sp", tmp_path / f"{bench}.sp")
+    for include in (ROOT / "benches").glob("*.inc"):
+        shutil.copy(include, tmp_path / include.name)
     deck = tmp_path / f"{bench}.sp"
     text = deck.read_text()
     settings = " ".join(f"{key}={value}" for key, value in params.items())
@@ -137,6 +309,9 @@ def run_cmloop(tmp_path, bench="cmloop", **params):
     bias = tmp_path / "preamp_bias.inc"
     bias_text, count = re.subn(r"^(xpre .* preamp)$", rf"\1 {settings}", bias.read_text(), flags=re.M)
     assert count == 1
+    if input_offset:
+        bias_text, count = re.subn(r"^(vip ip 0 dc) \{vcm\}", rf"\1 {{vcm + {input_offset}}}", bias_text, flags=re.M)
+        assert count == 1
     bias.write_text(bias_text)
     return simulate(deck)
 
@@ -149,6 +324,87 @@ def test_cmloop_reports_the_worse_switch_state(tmp_path, boost_ref):
     figures, output = run_cmloop(tmp_path, boost_ref=boost_ref)
     assert not errors(output)
     assert figures["phase_margin_deg"] == pytest.approx(expected, abs=1)
+
+
+BIAS_GATE_POLE = 1 / (2 * np.pi * 50e3 * 1e-15)
+
+
+def bias_loop(frequency, gain, p1, p2, f0, qz, qp):
+    """A known bias loop: two poles and a biquad that lifts (qp > qz) or dips (qz > qp) the gain at f0,
+    and the pole of 1 fF on bgate against 50 kohm on ibias."""
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * f0
+    return (gain / (1 + s / (2 * np.pi * p1)) / (1 + s / (2 * np.pi * p2)) / (1 + s / (2 * np.pi * BIAS_GATE_POLE))
+            * (1 + s / (qz * w0) + (s / w0) ** 2) / (1 + s / (qp * w0) + (s / w0) ** 2))
+
+
+def unity_margins(loop):
+    frequency = np.logspace(3, 10, 400001)
+    values = loop(frequency)
+    gain = 20 * np.log10(np.abs(values))
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    crossing = np.nonzero(gain[:-1] * gain[1:] <= 0)[0]
+    return [180 + phase[j] for j in crossing]
+
+
+def run_biasloop(tmp_path, sign, gain, p1, p2, f0, qz, qp):
+    # The stand-in's empty bias loop becomes sign times the loop above, from bgate into ibias through 50 kohm:
+    # two buffered RC poles, then the biquad as 1 + (qp / qz - 1) times the voltage on R of a series RLC.
+    capacitance = 1e-12
+    inductance = 1 / ((2 * np.pi * f0) ** 2 * capacitance)
+    loop = (".subckt bias_loop ibias bgate vss\n"
+            "e1 a vss bgate vss 1\n"
+            f"r1 a b {1 / (2 * np.pi * p1 * capacitance):.9e}\n"
+            f"c1 b vss {capacitance}\n"
+            "e2 c vss b vss 1\n"
+            f"r2 c d {1 / (2 * np.pi * p2 * capacitance):.9e}\n"
+            f"c2 d vss {capacitance}\n"
+            "e3 e vss d vss 1\n"
+            f"rq e f {2 * np.pi * f0 * inductance / qp:.9e}\n"
+            f"lq f g {inductance:.9e}\n"
+            f"cq g vss {capacitance}\n"
+            f"eout out vss vol='v(d, vss) + {qp / qz - 1:.9e} * v(e, f)'\n"
+            f"gloop ibias vss out vss {sign * gain / 50e3:.9e}\n"
+            "cgate bgate vss 1f\n"
+            ".ends bias_loop\n")
+    standin = (ROOT / "tests" / "cases" / "cm_loop_standin.spice").read_text()
+    standin, count = re.subn(r"^\.subckt bias_loop .*?^\.ends bias_loop\n", loop, standin, flags=re.M | re.S)
+    assert count == 1
+    (tmp_path / "standin.spice").write_text(standin)
+    shutil.copy(ROOT / "benches" / "biasloop.sp", tmp_path / "biasloop.sp")
+    for include in (ROOT / "benches").glob("*.inc"):
+        shutil.copy(include, tmp_path / include.name)
+    deck = tmp_path / "biasloop.sp"
+    deck.write_text(deck.read_text().replace(".include preamp_bias.inc",
+                                             f".include {tmp_path / 'standin.spice'}\n.include preamp_bias.inc"))
+    return simulate(deck)
+
+
+@pytest.mark.parametrize("shape, worst", [
+    (dict(gain=1e3, p1=1e5, p2=3e8, f0=1e7, qz=5, qp=0.2), 0),    # a dip after the first crossing
+    (dict(gain=100, p1=1e5, p2=1e9, f0=1e8, qz=0.2, qp=2), 2),    # a lift beyond it
+])
+def test_biasloop_takes_the_worst_of_three_crossings(tmp_path, shape, worst):
+    margins = unity_margins(lambda frequency: bias_loop(frequency, **shape))
+    assert len(margins) == 3
+    assert min(margins) == margins[worst] and max(margins) > min(margins) + 20
+    figures, output = run_biasloop(tmp_path, 1, **shape)
+    assert not errors(output)
+    assert figures["phase_margin_deg"] == pytest.approx(margins[worst], abs=1)
+
+
+def test_biasloop_of_a_single_pole(tmp_path):
+    # 40 dB and one pole at 100 kHz: unity near 10 MHz, 180 - 89.4 deg, less 0.6 deg for the pole at 1 GHz
+    # and 0.2 deg for the one at 3.2 GHz
+    shape = dict(gain=100, p1=1e5, p2=1e9, f0=1e9, qz=1, qp=1)
+    figures, output = run_biasloop(tmp_path, 1, **shape)
+    assert not errors(output)
+    assert figures["phase_margin_deg"] == pytest.approx(89.8, abs=0.2)
+
+
+def test_biasloop_reads_positive_feedback_as_no_margin(tmp_path):
+    figures, output = run_biasloop(tmp_path, -1, gain=100, p1=1e5, p2=1e9, f0=1e9, qz=1, qp=1)
+    assert figures.get("phase_margin_deg", 0) <= 0
 
 
 def test_cmloop_reads_positive_feedback_as_no_margin(tmp_path):
@@ -175,6 +431,12 @@ def test_noise_of_a_known_source(tmp_path, gain, resistance, capacitance):
     assert figures["input_uv"] == pytest.approx(expected, rel=0.02)
 
 
+def test_noise_fails_at_an_operating_point_off_vset(tmp_path):
+    # 20 mV of input through a gain of 10 puts each output 100 mV from the common mode
+    figures, output = run_cmloop(tmp_path, bench="noise", input_offset="20m", a_diff=10)
+    assert voided(figures, output, "input_uv")
+
+
 def ramp_inputs():
     """Input of decisions 11 to 110, in mV: -20 to +20 mV in 99 steps."""
     return [-20 + 40 * (k - 11) / 99 for k in range(11, 111)]
@@ -187,15 +449,19 @@ def kit_models(tmp_path):
 
 
 def replica_vdsat(tmp_path):
-    """The tail replica's drain voltage at 95 % of its current at 1 V, from a DC sweep of its own."""
+    """The drain voltage above which the tail replica's output conductance stays within twice its value at
+    1 V, from a DC sweep of its own at the stand-in's gate voltage."""
     deck = tmp_path / "vdsat.sp"
     deck.write_text("tail replica\n" + kit_models(tmp_path) +
                     "vg g 0 0.75\nvd d 0 1\n"
                     "xt d g 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u\n"
-                    ".control\ndc vd 0 1 1m\nlet id = -i(vd)\nlet i95 = 0.95 * id[length(id) - 1]\n"
-                    "meas dc vdsat when id=i95\n.endc\n.end\n")
-    _, output = simulate(deck)
-    return float(re.search(r"^vdsat\s+=\s+([-+0-9.eE]+)", output, flags=re.M).group(1))
+                    ".control\ndc vd 0 1 1m\nlet id = -i(vd)\nwrdata sweep.txt id\n.endc\n.end\n")
+    simulate(deck)
+    drain, current = np.loadtxt(tmp_path / "sweep.txt", usecols=(0, 1), unpack=True)
+    gds = np.gradient(current, drain)
+    limit = 2 * gds[-1]
+    last = np.nonzero(gds > limit)[0][-1]
+    return drain[last] + (gds[last] - limit) / (gds[last] - gds[last + 1]) * (drain[last + 1] - drain[last])
 
 
 def run_ramp(tmp_path, **params):
@@ -219,9 +485,21 @@ def test_ramp_counts_wrong_decisions(tmp_path, offset, swap):
     assert figures["errors"] == wrong
 
 
-def test_ramp_vce_and_tail_margin(tmp_path):
+@pytest.mark.parametrize("vce", [dict(vce1=1.3), dict(vce2=1.3), dict(vceb=1.3), dict(vceb=-1.3), dict(vceo=1.3),
+                                 dict(vceo=-1.3), dict(vcer=1.3)])
+def test_ramp_reports_the_largest_vce(tmp_path, vce):
+    """The others stay at 0.9 V and below."""
+    figures, output = run_ramp(tmp_path, **vce)
+    assert not errors(output)
+    assert figures["vce_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("tail_vds", [0.3, 0.6])
+def test_ramp_vce_and_tail_margin(tmp_path, tail_vds):
     vdsat = replica_vdsat(tmp_path)
-    figures, output = run_ramp(tmp_path, tail_vds=0.3)
+    assert 0.3 < vdsat < 0.6
+    figures, output = run_ramp(tmp_path, tail_vds=tail_vds)
     assert not errors(output)
     assert figures["vce_max_v"] == pytest.approx(0.9, abs=1e-3)
-    assert figures["tail_margin_mv"] == pytest.approx((0.3 - vdsat) * 1e3, abs=3)
+    assert figures["tail_vds_min_mv"] == pytest.approx(tail_vds * 1e3, abs=0.1)
+    assert figures["tail_margin_mv"] == pytest.approx((tail_vds - vdsat) * 1e3, abs=3)

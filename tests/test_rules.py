@@ -160,3 +160,53 @@ def test_two_top_cells_need_a_name(tmp_path):
     assert check(path)[0].returncode == 2
     assert check(path, "--cell", "absent")[0].returncode == 2
     assert check(path, "--cell", "second")[0].returncode == 0
+
+
+def test_measure_only_lists_violations_and_exits_zero(tmp_path):
+    path = draw(tmp_path / "lu.gds", merge(TIE, nplus_at(25)))
+    result, figures = check(path, "--measure-only")
+    assert result.returncode == 0
+    assert figures["lu_b_violations"] == 1
+    assert "violation: LU.b" in result.stdout
+    assert "Error" not in result.stdout
+    # a GDS that can't be read still fails
+    assert check(tmp_path / "absent.gds", "--measure-only")[0].returncode == 2
+
+
+def netlist(path, ports):
+    path.write_text(f"* extracted\n.subckt other a b\n.ends\n.subckt TOP {ports[0]}\n+ {' '.join(ports[1:])} w=1\n"
+                    "c1 a b 1f\n.ends\n")
+    return path
+
+
+def labelled(path, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("top")
+    index = layout.layer(*LAYERS["metal1"])
+    for k, label in enumerate(labels):
+        cell.shapes(index).insert(db.DBox(k, 0, k + 0.5, 0.5))
+        cell.shapes(index).insert(db.DText(label, k + 0.25, 0.25))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("labels, unlabelled", [(["a", "b", "c"], 0), (["a", "c"], 1), (["b"], 2)])
+def test_ports_are_labelled(tmp_path, labels, unlabelled):
+    result, figures = check(labelled(tmp_path / "ports.gds", labels),
+                            "--netlist", str(netlist(tmp_path / "top.spice", ["a", "b", "c"])))
+    assert figures["ports_unlabelled"] == unlabelled
+    assert result.returncode == (2 if unlabelled else 0)
+
+
+@pytest.mark.parametrize("make", [
+    lambda path: None,
+    lambda path: path.write_text("* no subcircuit of the top cell\n.subckt other a\n.ends\n"),
+], ids=["missing", "no_subcircuit"])
+def test_bad_netlist_fails(tmp_path, make):
+    path = tmp_path / "top.spice"
+    make(path)
+    result, figures = check(labelled(tmp_path / "ports.gds", ["a"]), "--netlist", str(path))
+    assert result.returncode == 2
+    assert figures == {}
+    assert result.stderr.startswith("Error:")

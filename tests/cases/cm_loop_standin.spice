@@ -27,11 +27,18 @@ c1a outp cmfb {c1}
 c1b outn cmfb {c1}
 cgate pgate vdd {cg}
 rbias ibias vss 50k
+xbias ibias bgate vss bias_loop
 .ends preamp
+
+* the bias loop: none here; the biasloop test puts a known transfer function in its place
+.subckt bias_loop ibias bgate vss
+.ends bias_loop
 
 .subckt strongarm vdd vss inp inn clk dp dn
 cinp inp vss 5f
 cinn inn vss 5f
 rdp dp vdd 1k
 rdn dn vdd 1k
+* while clk is high, dn is pulled to ground: the latch stands decided, as in the bench's state 3
+bpull dn vss i = v(clk, vss) / {vdd} * 3m
 .ends strongarm
