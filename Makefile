@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png test pytest signoff clean
+.PHONY: all netlist layout layout-png test pytest signoff crossings offset-attribution ripple-sweep clean
 
 all: netlist layout
 	signoff sim signoff/sorrel_trip.toml ramp --corner tt
@@ -49,6 +49,48 @@ pytest: netlist layout
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# outside CI: the crossings of process, supply, temperature and passives (design review section 5), each
+# run's figures and table kept in doc/crossings/
+CROSSINGS := ss_cold_rppd_high,ff_hot_low_supply,slow_cold_passives_fast,fast_hot_passives_slow,ss_hot_low_supply,ff_cold_high_supply
+crossings: netlist layout
+	@status=0; \
+	signoff sim crossings/crossings.toml ramp delay --corner $(CROSSINGS) --at vcm=0.7,1.4 -j 8 --out build/crossings/transient || status=1; \
+	signoff sim crossings/crossings.toml powerup cmloop biasloop pair --corner $(CROSSINGS) -j 8 --out build/crossings/loops || status=1; \
+	mkdir -p doc/crossings; \
+	for run in transient loops; do \
+	  cp build/crossings/$$run/spec/table.md doc/crossings/$$run.md; \
+	  cp build/crossings/$$run/spec/values.csv doc/crossings/$$run.csv; \
+	done; \
+	exit $$status
+
+# outside CI: the offset of each device group with every other group's mismatch off, on the schematic at
+# tt over the 20 samples, beside the same run with all of it on (design review T17)
+ATTRIBUTION := pair loads npn latch rest
+offset-attribution: netlist
+	python3 -m sorrel_trip.attribution netlists build/attribution
+	@for group in $(ATTRIBUTION); do \
+	  signoff sim attribution/$$group.toml trip --corner tt --samples 20 --schematic -j 8 --out build/attribution/runs/$$group || exit 1; \
+	done
+	signoff sim signoff/sorrel_trip.toml trip --corner tt --samples 20 --schematic -j 8 --out build/attribution/runs/all
+	@mkdir -p doc/runs
+	{ echo "Offset sigma by device group at tt over 20 samples, schematic, written by make offset-attribution"; echo; \
+	  python3 -m sorrel_trip.attribution table $(ATTRIBUTION:%=build/attribution/runs/%) build/attribution/runs/all; } > doc/runs/offset_attribution.md
+
+# outside CI, on a signoff run's trip folders (TRIP_RUN, by default those of `make signoff`): the trip
+# bench's own decks rerun with the ripple edge moved, on the largest-offset and largest-shift samples
+# (design review R8, S1, T5): 0.5 ns steps over the 5 ns that cover every edge position at each corner,
+# and 0.1 ns steps from 2 ns before eq opens (0.6 ns after the clock edge) until the outputs are valid
+# (1.9 ns) at tt
+RIPPLE_COARSE := 0,0.5,1,1.5,2,2.5,3,3.5,4,4.5
+RIPPLE_WINDOW := 3.6,3.7,3.8,3.9,4,4.1,4.2,4.3,4.4,4.5,4.6,4.7,4.8,4.9,0,0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9
+TRIP_RUN ?= build/signoff/sorrel_trip
+ripple-sweep:
+	python3 -m sorrel_trip.ripple_sweep $(TRIP_RUN) build/ripple_sweep/coarse --delays $(RIPPLE_COARSE) -j 8
+	python3 -m sorrel_trip.ripple_sweep $(TRIP_RUN) build/ripple_sweep/window --delays $(RIPPLE_WINDOW) --corners tt -j 8
+	@mkdir -p doc/runs
+	cp build/ripple_sweep/coarse/ripple_sweep.csv doc/runs/ripple_sweep_coarse.csv
+	cp build/ripple_sweep/window/ripple_sweep.csv doc/runs/ripple_sweep_window.csv
 
 clean:
 	rm -rf build

@@ -34,6 +34,10 @@ vcmfb cmfb_set 0 dc {vdd - 1}
 eservo cmfb_dc cmfb_set cmsense 0 100
 lcmfb cmfb_dc cmfb 1e11
 
-* straight to gmin stepping: the plain Newton start fails at slow_cold (ss, -40 C)
-.option noopiter
+* straight to gmin stepping: the plain Newton start fails at slow_cold (ss, -40 C). The C2 plates float
+* between open switches; 1 Gohm from every node to ground gives them a DC level, and the gmin steps of
+* the op then converge at every corner and crossing (1e12 and 1e10 ohm did not). It draws 3.6 nA at most,
+* a thousandth of the smallest bias current, and from 1 kHz, where the sweeps start, it is above the
+* 0.8 Gohm of the two C1 on cmfb.
+.option noopiter rshunt=1e9
 .csparam vdd_c=vdd

@@ -1,4 +1,6 @@
 sorrel_trip preamp alone, input-referred noise, .noise estimate in the decision phase
+* ngspice runs a noise analysis on its sparse solver only, whatever the configuration chose
+.option sparse
 .param vdd=3.3 vcm=1.05
 .include preamp_bias.inc
 

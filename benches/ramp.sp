@@ -1,7 +1,9 @@
-sorrel_trip ramp: -20 to +20 mV over 100 decisions, npn Vce and tail margin
+sorrel_trip ramp: -20 to +20 mV over 50 decisions, npn Vce and tail margin
 .include ../spice/sorrel_trip.spice
 .param vdd=3.3 vcm=1.05
-.param tclk=40n tfirst=120n tramp0='tfirst+10*tclk' tramp1='tramp0+99*tclk'
+* 50 decisions, 0.8 mV apart, 30 of them beyond 10 mV; 100 took twice the CPU time for no more cases
+.param decisions=50
+.param tclk=40n tfirst=120n tramp0='tfirst+10*tclk' tramp1='tramp0+(decisions-1)*tclk'
 
 * supply ramp, bias and clock
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -19,21 +21,24 @@ xdut vdd 0 inp inn clk ibias outp outn sorrel_trip
 cop outp 0 50f
 con outn 0 50f
 
-* replica of the preamp tail, drain swept 0 to 1 V through the ramp. Its gate is held at the tail's
-* own gate voltage averaged over the two cycles before the ramp, because a copy that follows the gate
-* carries its clock ripple, whose current swamps the output conductance.
+* two replicas of the preamp tail, drains swept 0 to 1 V and 1 to 0 V through the ramp, so that the mean
+* of their currents at one drain voltage holds no drain capacitance current. Their gates are held at the
+* tail's own gate voltage averaged over the two cycles before the ramp, because a copy that follows the
+* gate carries its clock ripple, whose current swamps the output conductance.
 vgrep grep 0 dc 0
 vdrep drep 0 pwl(0 0 {tramp0} 0 {tramp1} 1)
-xtrep drep grep 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
-.csparam tramp0_c=tramp0 tramp1_c=tramp1
+xtrep drep grep 0 0 sg13_hv_nmos w=400u l=1u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
+vdrev drev 0 pwl(0 1 {tramp0} 1 {tramp1} 0)
+xtrev drev grep 0 0 sg13_hv_nmos w=400u l=1u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
+.csparam tramp0_c=tramp0 tramp1_c=tramp1 last_c='10 + decisions'
 
 .csparam tfirst_c=tfirst tclk_c=tclk vdd_c=vdd tstop_c='tramp1 + 20n'
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(drep) i(vdrep) v(xdut.xpreamp.e2) v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(drep) i(vdrep) i(vdrev) v(xdut.xpreamp.e2) v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
 save v(xdut.xpreamp.nbias) v(xdut.lat) v(xdut.dp) v(xdut.dn)
-let t_hold = tramp0_c - 1n
+let t_hold = tramp0_c - 20n
 set t_hold = $&t_hold
 stop when time > $t_hold
 tran 0.5n $&tstop_c 0 1n uic
@@ -51,7 +56,7 @@ let half = vdd_c / 2
 let errors = 0
 let missed = 0
 let k = 11
-while k <= 110
+while k <= last_c
   let tk = tfirst_c + (k - 1) * tclk_c
   let tr = tk + 18n
   let t1 = tk + tclk_c / 2 - 1n
@@ -113,18 +118,20 @@ let tail_vds_min_mv = tail_vds_min * 1000
 print tail_vds_min_mv
 
 * tail saturation voltage: the replica's drain voltage above which its output conductance stays within
-* twice its value at 1 V. The conductance comes from the mean current of 5 mV slices of the sweep,
+* twice its value at 1 V, taken as its mean from 0.9 to 1 V, since one slice's step is a few parts in 1e4. The conductance comes from the mean current of 5 mV slices of the two sweeps,
 * which averages out the integrator's noise on the drain capacitance current at short time steps.
 let slices = 200
 let slice_v = 1 / slices
 let slice_t = (tramp1_c - tramp0_c) / slices
-let current = vector(slices)
+let current = vector(slices) * 0
 let j = 0
 while j < slices
   let ta = tramp0_c + j * slice_t
   let tb = ta + slice_t
   meas tran slice_i avg i(vdrep) from=$&ta to=$&tb
-  let current[j] = -slice_i
+  meas tran slice_r avg i(vdrev) from=$&ta to=$&tb
+  let current[j] = current[j] - slice_i / 2
+  let current[slices - 1 - j] = current[slices - 1 - j] - slice_r / 2
   let j = j + 1
 end
 let gds = vector(slices - 1)
@@ -133,7 +140,7 @@ while j < slices - 1
   let gds[j] = (current[j + 1] - current[j]) / slice_v
   let j = j + 1
 end
-let gds_limit = 2 * gds[slices - 2]
+let gds_limit = 2 * (current[slices - 1] - current[slices - 21]) / (20 * slice_v)
 let tail_vdsat = 0
 let j = slices - 3
 while j >= 0

@@ -4,7 +4,12 @@ sorrel_trip trip point and its shift under supply ripple
 
 * schedule in decisions, decision k at the rising clock edge tfirst + (k - 1) tclk
 .param tclk=40n tfirst=120n
-.param coarse_start=6 coarse_steps=11 fine_steps=8 ripple_settle=5
+* the searches start near the trip point to keep the run short (design review R4): the offset search
+* covers +-10.2 mV, over five sigma at every corner, in 10 uV steps, and each ripple search +-0.6 mV, over
+* the stretch limit of 0.5 mV, in 40 uV steps. A larger figure voids the run, so it can fail unmeasured but
+* never pass unseen. The offset search starts at decision 6, once the loop has settled from power-up: from
+* decision 3 it went wrong in 12 of 60 runs, which the search after the ripple caught (to 20 uV).
+.param coarse_start=6 coarse_steps=10 fine_steps=4 ripple_settle=3
 .param ripple_on='coarse_start + coarse_steps' set_a='ripple_on + ripple_settle'
 .param set_b='set_a + 5 * fine_steps + ripple_settle'
 .param ripple_end='set_b + 5 * fine_steps - 1'
@@ -50,8 +55,8 @@ con outn 0 50f
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) v(xdut.lat) v(xdut.dp) v(xdut.dn)
-let coarse = 10.24m
-let fine = 1.28m
+let coarse = 5.12m
+let fine = 0.32m
 let trip = 0
 let step = coarse
 let again = 0
@@ -187,7 +192,8 @@ while i < 10
   let i = i + 1
 end
 let again_mv = (trip + again) * 1e3
-echo ripple searches, mV from the trip point: $&da
+let da_mv = da * 1e3
+echo ripple searches in mV from the trip point: $&da_mv
 echo trip point $&offset_mv mV before the ripple searches and $&again_mv mV after them
 let void = missed
 if invalid > 0

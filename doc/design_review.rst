@@ -5,8 +5,11 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete case
 and fixed in the plan (R1 to R9). A second review of the plan read the
 specification and the plan again and raised two cases (S1, S2), which were
-then simulated. The last column names the test or run that covers each case
-and whether it has run.
+then simulated. A third review read the cells and benches at their tt
+operating point, with hand analysis, one .ac and crossing runs made outside
+the project, and raised T1 to T18. The last column names the test or run that
+covers each case and whether it has run; "CI" figures are from the clean-clone
+`.ci/run` named in the README, on the extracted preamp.
 
 .. list-table::
    :header-rows: 1
@@ -25,15 +28,15 @@ and whether it has run.
      - I1 = 2 (Vbe + V0) / R_L from a Vbe/R generator fed by ibias, with R_B
        matched to R_L, so the bases track Vbe.
      - function, delay and npn_tail_saturated at fast_hot and vcm 0.7 V, run
-       in CI. The crossing ff, 125 C, 3.0 V has not been run.
+       in CI; pair_saturated (T16) at every corner. The crossing ff, 125 C,
+       3.0 V was run once with the others (doc/crossings/).
    * - R2
      - slow_cold with HBT wcs: Vbe rises and the tail loses its margin.
      - serious
-     - the reference npn tracks the HBT corner, and the tail is a wide, long
-       device (400 um by 4 um).
-     - npn_tail_saturated at slow_cold, run in CI. The 95 % Vdsat of the tail
-       reads 0.14 to 0.16 V there, so the 0.12 V sizing target is not held,
-       while the margin to the tail's lowest drain voltage stays 131 mV.
+     - the reference npn tracks the HBT corner, and the tail is a wide device,
+       400 um by 1 um since its saturation is judged by output conductance
+       (T10).
+     - npn_tail_saturated at every corner, run in CI ({TAIL}).
    * - R3
      - every decision phase: after the latch fires the outputs run apart,
        saturate a cascode and npn, and pull the tail out of saturation.
@@ -79,8 +82,8 @@ and whether it has run.
      - serious
      - the ripple starts with a rising edge, and after its inversion a
        falling edge, 0.5 ns after a rising clock edge.
-     - trip at every corner, run in CI. The sweep of the ripple delay in
-       0.5 ns steps on the largest-offset sample has not been run.
+     - trip at every corner, run in CI. The ripple delay was swept once by
+       `make ripple-sweep` (T5).
    * - R9
      - power-up with unknown latch states, clock-edge order at the corners,
        switch charge injection: only a first pass was made.
@@ -95,12 +98,7 @@ and whether it has run.
      - serious
      - search at several ripple delays, from 2 ns before eq opens until the
        latch has decided, in both polarities.
-     - not built yet, listed in signoff/pending (ripple_window). The trip
-       bench takes the ripple delay as a parameter. One run at tt over the
-       20 samples with the edge at 1.0 and 1.6 ns, made before the search
-       inputs were set at full precision, gave at most 0.07 mV against
-       0.05 mV at 0.5 ns in the same revision, and one sample at 1.0 ns
-       stopped on a timestep too small in an output-clamp npn.
+     - `make ripple-sweep` (T5): {T5S1}
    * - S2
      - powerup: the common mode is read 1 ns before the clock edge, before
        ref and eq open and the latch kicks the outputs.
@@ -110,4 +108,157 @@ and whether it has run.
      - powerup at every corner, run in CI. The case held: at tt, once the
        loop has settled, the samples during the integration stand up to
        89 mV from vset while those 1 ns before the clock edge stay within
-       38 mV. cm_powerup is not met and is listed in signoff/pending.
+       38 mV. cm_powerup is met since the fourth attempt of the design note
+       "Output common mode after power-up misses its limit" ({CM}).
+   * - T1
+     - cm_powerup: vset and vbrep are soft. Each sample phase switches
+       2 C2 onto them, which at 25 MHz acts like 66 kohm, so a cycle removes
+       about a third of the error and the hold start is still 147 mV off at
+       cycle 10.
+     - serious
+     - vset from a 20 kohm divider with 2 pF of cap_cmim to vdd, vbrep from a
+       load replica at 40 uA with 2 pF (design note "Output common mode after
+       power-up misses its limit", attempt 4).
+     - cm_powerup at every corner, both starts, run in CI ({CM}).
+   * - T2
+     - cm_powerup: the strongArm input pair draws 9 to 10 fC a side when lat
+       rises onto about 130 fF at each preamp output, a common-mode dip of
+       70 to 80 mV.
+     - serious
+     - 100 fF of cap_cmim from each preamp output to vdd (COP, CON).
+       Kickback neutralization was not used (it over-corrected once).
+     - cm_powerup, sampled through the strongArm's integration, and delay at
+       5 mV overdrive, at every corner, run in CI.
+   * - T3
+     - the bias mirrors' gate follower (ibias, MBH, nbias, MB0) is a loop
+       with about 2 deg of phase margin, peaking at 20.7 MHz.
+     - serious
+     - 50 kohm (RZ) and 1 pF (CZ) from ibias to vss: a dominant pole at
+       ibias and a zero on the follower's pole.
+     - biasloop, a loop-gain bench held by the project's own row
+       bias_loop_stability (at least 45 deg, worst over every unity-gain
+       crossing), at every corner, run in CI ({BIAS}). The crossings
+       were run once ({BIASX}).
+   * - T4
+     - npn_vce at ff, -40 C, 3.6 V, vcm 1.4 V: the off-side npn and its
+       cascode stop conducting and the collector floats to 1.517 V.
+     - serious
+     - 2 uA bleeds (MK1, MK2) under each cascode keep it conducting.
+     - signoff/ff_cold_high_supply.toml, a configuration of the project's
+       own that CI runs with ramp and powerup at that crossing ({T4}).
+   * - T5
+     - trip: one edge position a polarity is searched in CI; the R8 sweep
+       has not run.
+     - moderate
+     - `make ripple-sweep` reruns the trip bench's own decks from a signoff
+       run with the ripple delay moved, on the largest-offset and
+       largest-shift samples.
+     - {T5}
+   * - T6
+     - cm_powerup: the NMOS half of each ref and smp transmission gate is off
+       near the cmfb level, so its PMOS channel charge lands on cmfb
+       unbalanced.
+     - moderate
+     - PMOS-only ref and smp switches with half-size dummies on the
+       complementary phase at every side that no stiff source drives.
+     - cm_powerup at every corner, run in CI.
+   * - T7
+     - the clamp npn see a reverse Vbe equal to their partner's forward Vbe,
+       0.88 to 0.92 V at -40 C, against BVebo of 1.0 V.
+     - moderate
+     - the clamps (QO1, QO2, QK1, QK2) conduct on their base-collector
+       junction, emitter on base, so no npn is reverse-biased across its
+       emitter.
+     - powerup prints the largest reverse Vbe of the input npn through both
+       starts and the overload, held by the project's own row
+       npn_vbe_reverse (at most 0.8 V) at every corner, run in CI ({VBE}).
+   * - T8
+     - a missed decision reads as a repeat of the previous one.
+     - moderate
+     - trip, ramp, delay and power void their run unless one of dp and dn
+       falls after lat rises in every cycle; power also unless its decisions
+       alternate. delay prints the hysteresis (a small step either side of
+       the trip point after several opposite decisions).
+     - pytest cases with a missed decision and a lat that never rises;
+       hysteresis held by the project's own row (at most 0.2 mV) at every
+       corner, run in CI ({HYST}). It is measured by the delay bench.
+   * - T9
+     - delay times the rising output only, 0.08 ns early at tt.
+     - moderate
+     - valid is the latest of the four output crossings; the search voids at
+       the edge of its range and prints the trip point that it found.
+     - delay at every corner, run in CI; pytest cases with a swapped output
+       and a late falling edge in both orders.
+   * - T10
+     - the tail's Vdsat is taken at 95 % of its current at 1 V, where its
+       output conductance is ten times the saturated value.
+     - moderate
+     - the ramp bench takes the saturation voltage where a replica's output
+       conductance stays within twice its mean from 0.9 to 1 V, and prints
+       the tail's lowest drain voltage. By that measure the tail missed, and
+       every mirror on nbias went to L = 1 um (design note "npn tail short of
+       saturation by its output conductance").
+     - npn_tail_saturated at every corner, run in CI ({TAIL}).
+   * - T11
+     - noise and cmloop pin the output common mode to vset; cmloop holds lat
+       low in both states and reads the phase at the last unity crossing.
+     - moderate
+     - both run at vset and 50 mV either side and take the worse; cmloop adds
+       a state with lat high and the latch decided, takes the worst of every
+       unity crossing and prints the gain margin.
+     - cmloop and noise at every corner, run in CI; pytest cases with the
+       worse state in either order and an operating point off vset.
+   * - T12
+     - the planted fault swaps vset and vbrep on the sample switches, which
+       moves the loop's target and leaves its sign alone, against its name.
+     - moderate
+     - renamed cmfb_references_swapped, with first lines that say what it
+       does.
+     - the fault in signoff/sorrel_trip.toml, judged on cm_powerup in CI
+       ({FAULT}).
+   * - T13
+     - the stand-in tests miss several worst picks in both orders and
+       must-fail cases for delay, power, powerup, noise and the ripple
+       search's range edge.
+     - moderate
+     - pytest cases for each, in tests/test_benches.py.
+     - pytest in CI.
+   * - T14
+     - trip and delay search while the common-mode loop still settles.
+     - moderate
+     - trip repeats the no-ripple search after the ripple searches and voids
+       the run if the two differ by more than 20 uV; its offset search starts
+       at decision 6, since from decision 3 it went wrong in 12 of 60 runs,
+       which the repeat caught.
+     - trip at every corner over 20 samples, run in CI; pytest cases with a
+       drifting trip point in both directions.
+   * - T15
+     - the delay bench voids its run only when two clock-generator edges
+       cross.
+     - moderate
+     - delay prints the smallest gap between the phase edges.
+     - the project's own row clock_gap (at least 0.1 ns) at every corner,
+       run in CI ({GAP}).
+   * - T16
+     - the PMOS input pair leaves saturation at vcm 0.7 V at the fast
+       corners.
+     - moderate
+     - the pair went from 80 um by 0.5 um to 40 um by 1 um (design note
+       "Input pair out of saturation at 0.7 V input, fast corners").
+     - the pair bench and the project's own row pair_saturated (at least
+       0 mV at vcm 0.7 and 1.4 V) at every corner, run in CI ({PAIR});
+       the crossings were run once.
+   * - T17
+     - a hand sum of the offset (about 1.1 mV) falls short of the 1.52 mV
+       measured.
+     - moderate
+     - `make offset-attribution` runs the trip bench with one device group's
+       mismatch at a time, on the schematic at tt over the 20 samples.
+     - {T17}
+   * - T18
+     - npn Vce is tracked only on the ramp.
+     - moderate
+     - powerup tracks every npn Vce and vcas through both starts and the
+       overload.
+     - the project's own row npn_vce_powerup (at most 1.5 V) at every corner,
+       run in CI ({VCEP}).

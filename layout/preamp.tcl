@@ -300,7 +300,7 @@ channel c3 108.6 {vss vdd nbias pb ng pg cs1 b1 b2 inp inn outp outn pgate vcas 
 
 ring 0 0 233.5 211.0
 tap r1 ptap vss 0.35 233.15
-# a second strip above the nmos row, whose 20 um fingers would leave N+ over 20 um from the first (LU.b)
+# a second strip above the nmos row, so that no N+ of its 20 um fingers lies over 11 um from a tie (LU.b)
 row r1top 27.7 c1
 tap r1top ptap vss 0.35 233.15
 tap r2 ptap vss 144.5 184.2 183.6
@@ -311,9 +311,9 @@ tap r3 ntap vdd 29.5 156.28
 tap r3 ptap vss 159.0 222.3 221.4
 
 # bias mirrors
-mos r1 MB2 nmos_w40_l4_ng4 164.28 pb nbias vss
-mos r1 MB0 nmos_w40_l4_ng4 183.6 ibias nbias vss
-mos r1 MBS nmos_w10_l4_ng1 222.24 nbias nbias vss
+mos r1 MB2 nmos_w40_l1_ng4 164.28 pb nbias vss
+mos r1 MB0 nmos_w40_l1_ng4 183.6 ibias nbias vss
+mos r1 MBS nmos_w10_l1_ng1 222.24 nbias nbias vss
 mos r1 MBH nmos_w4_l1_ng1 228.42 vdd bgate nbias
 chain r2 RZ rppd_w0p5_l24p3 136 4 ibias nz
 mim cmim_w26_l26 101 143
@@ -327,17 +327,17 @@ mos r3 MPQ pmos_w25_l2_ng2 51.14 ng pb vdd
 mos r2 MD nmos_w10_l1_ng2 164.48 ng ng nq
 npn r2 QR 64.5 nq nq vss
 mos r2 MF nmos_w10_l1_ng2 169.04 pg ng nf
-mos r1 MB3 nmos_w50_l4_ng4 202.92 pg nbias vss
+mos r1 MB3 nmos_w50_l1_ng4 202.92 pg nbias vss
 mos r3 MPG pmos_w20_l2_ng2 45.08 pg pg vdd
 
 # first stage: the input pair ABBA in its own well on cs1, the loads interdigitated with R_B
 mos r3 MPT1 pmos_w60_l2_ng6 29.5 cs1 pg vdd
-mos r3 DM1 pmos_w10_l0p5_ng1 3.62 cs1 cs1 cs1
-mos r3 M1 pmos_w40_l0p5_ng4 5.8 b1 inp cs1
-mos r3 M2 pmos_w40_l0p5_ng4 10.62 b2 inn cs1
-mos r3 M2 pmos_w40_l0p5_ng4 15.44 b2 inn cs1
-mos r3 M1 pmos_w40_l0p5_ng4 20.26 b1 inp cs1
-mos r3 DM2 pmos_w10_l0p5_ng1 25.08 cs1 cs1 cs1
+mos r3 DM1 pmos_w10_l1_ng1 3.62 cs1 cs1 cs1
+mos r3 M1 pmos_w20_l1_ng2 6.3 b1 inp cs1
+mos r3 M2 pmos_w20_l1_ng2 10.36 b2 inn cs1
+mos r3 M2 pmos_w20_l1_ng2 14.42 b2 inn cs1
+mos r3 M1 pmos_w20_l1_ng2 18.48 b1 inp cs1
+mos r3 DM2 pmos_w10_l1_ng1 22.54 cs1 cs1 cs1
 res r2 DR1 rppd_w1_l38p4 77 vss vss
 res r2 RB1 rppd_w1_l38p4 79 nf rb1
 res r2 RL1A rppd_w1_l38p4 81 b1 rl1
@@ -353,17 +353,17 @@ npn r2 QK2 47.1 b1 b2 b2
 # second stage: Q1 and Q2 as halves ABBA between dummies
 mos r3 ML1 pmos_w40_l2_ng4 89.88 outp pgate vdd
 mos r3 ML2 pmos_w40_l2_ng4 100.7 outn pgate vdd
-mos r2 MK1 nmos_w8_l4_ng1 145.0 c1 nbias vss
+mos r2 MK1 nmos_w8_l1_ng1 145.0 c1 nbias vss
 mos r2 MC1 nmos_w10_l0p5_ng2 151.18 outp vcas c1
 mos r2 MC2 nmos_w10_l0p5_ng2 154.74 outn vcas c2
-mos r2 MK2 nmos_w8_l4_ng1 158.3 c2 nbias vss
+mos r2 MK2 nmos_w8_l1_ng1 158.3 c2 nbias vss
 npn r2 DQ1 6.5 vss vss vss
 npn r2 Q1 12.3 c1 b1 e2
 npn r2 Q2 18.1 c2 b2 e2
 npn r2 Q2 23.9 c2 b2 e2
 npn r2 Q1 29.7 c1 b1 e2
 npn r2 DQ2 35.5 vss vss vss
-mos r1 MT nmos_w400_l4_ng20 3.0 e2 nbias vss
+mos r1 MT nmos_w400_l1_ng20 3.0 e2 nbias vss
 
 # output clamp and equalizer
 npn r2 QO1 52.9 outn outp outp
@@ -391,13 +391,13 @@ chain r2 RCR rppd_w0p5_l26p725 109 8 ncr vss
 mos r3 MVS pmos_w6_l2_ng1 75.38 va va vdd
 chain r2 RS1 rppd_w0p5_l27p225 123 4 vdd vset
 chain r2 RS2 rppd_w0p5_l23p35 131 2 vset va
-mos r3 MSS nmos_w120_l4_ng12 167.39 va nbias vss
+mos r3 MSS nmos_w120_l1_ng12 167.39 va nbias vss
 mim cmim_w36p5_l36p5 63 148.3
 topvia 58 131 58 128.2
 drop vset 58 128.4 c3
 drop vdd 68 129.55 c3
 mos r3 MLR pmos_w32_l2_ng4 79.06 vbrep vbrep vdd
-mos r1 MBR nmos_w166p4_l4_ng16 92.4 nbr nbias vss
+mos r1 MBR nmos_w166p4_l1_ng16 92.4 nbr nbias vss
 mim cmim_w36p5_l36p5 23 148.3
 topvia 18 131 18 128.2
 drop vbrep 18 128.4 c3

@@ -57,20 +57,20 @@ def trip_points(output):
 
 
 def test_trip_finds_a_known_offset_and_shift(tmp_path):
-    figures, output = run_bench(tmp_path, "trip", offset="3.21m", coupling_up=0.02, coupling_down=0.02)
+    figures, output = run_bench(tmp_path, "trip", offset="3.21m", coupling_up=0.008, coupling_down=0.008)
     assert not errors(output)
     assert figures["offset_mv"] == pytest.approx(3.21, abs=0.011)
-    # 50 mV of ripple at the sampling instant times 0.02
-    assert figures["shift_mv"] == pytest.approx(1.0, abs=0.02)
+    # 50 mV of ripple at the sampling instant times 0.008, found within the ripple searches' last step of 40 uV
+    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.041)
 
 
-@pytest.mark.parametrize("up, down", [(0.02, 0.01), (0.01, 0.02)])
+@pytest.mark.parametrize("up, down", [(0.008, 0.004), (0.004, 0.008)])
 def test_trip_reports_the_larger_shift_in_either_order(tmp_path, up, down):
     figures, output = run_bench(tmp_path, "trip", offset="-1.5m", coupling_up=up, coupling_down=down)
     assert not errors(output)
     assert figures["offset_mv"] == pytest.approx(-1.5, abs=0.011)
-    # the other polarity gives 0.5 mV
-    assert figures["shift_mv"] == pytest.approx(1.0, abs=0.02)
+    # the other polarity gives 0.2 mV
+    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.041)
 
 
 def test_trip_voids_a_swapped_output(tmp_path):
@@ -79,13 +79,13 @@ def test_trip_voids_a_swapped_output(tmp_path):
 
 
 def test_trip_voids_an_offset_beyond_its_range(tmp_path):
-    figures, output = run_bench(tmp_path, "trip", offset="30m")
+    figures, output = run_bench(tmp_path, "trip", offset="12m")
     assert voided(figures, output, "offset_mv", "shift_mv")
 
 
 def test_trip_voids_a_shift_beyond_the_ripple_search_range(tmp_path):
-    # 5 mV of shift against the ripple searches' 2.55 mV
-    figures, output = run_bench(tmp_path, "trip", offset="1m", coupling_up=0.1, coupling_down=0.1)
+    # 1 mV of shift against the ripple searches' 0.6 mV
+    figures, output = run_bench(tmp_path, "trip", offset="1m", coupling_up=0.02, coupling_down=0.02)
     assert voided(figures, output, "offset_mv", "shift_mv")
     assert any("ripple searches ended at the edge" in line for line in errors(output))
 
@@ -97,8 +97,8 @@ def test_trip_fails_without_a_comparator(tmp_path):
     assert "offset_mv" not in figures and "shift_mv" not in figures
 
 
-# The trip point is searched in cycles 6 to 16 and again in cycles 109 to 112, about 3.85 us later.
-@pytest.mark.parametrize("drift, moved", [("0", 0), ("-15u", -0.058), ("15u", 0.058)])
+# The trip point is searched in cycles 6 to 15 and again in cycles 64 to 67, about 2.1 us later.
+@pytest.mark.parametrize("drift, moved", [("0", 0), ("-25u", -0.052), ("25u", 0.052)])
 def test_trip_voids_a_trip_point_that_drifts(tmp_path, drift, moved):
     figures, output = run_bench(tmp_path, "trip", offset="1.3m", drift=drift)
     before, after = trip_points(output)
@@ -112,8 +112,8 @@ def test_trip_voids_a_trip_point_that_drifts(tmp_path, drift, moved):
         assert figures["offset_mv"] == pytest.approx(1.3, abs=0.011)
 
 
-@pytest.mark.parametrize("bench, cycle", [("trip", 9), ("trip", 40), ("trip", 111), ("delay", 9), ("delay", 33),
-                                          ("ramp", 57), ("power", 20)])
+@pytest.mark.parametrize("bench, cycle", [("trip", 9), ("trip", 40), ("trip", 62), ("delay", 9), ("delay", 33),
+                                          ("ramp", 37), ("power", 20)])
 def test_a_missed_decision_voids_the_run(tmp_path, bench, cycle):
     """Neither dp nor dn falls in one cycle, and the outputs repeat the decision before."""
     names = {"trip": ["offset_mv", "shift_mv"], "delay": ["trip_mv", "tcv_ns", "hysteresis_mv", "clock_gap_ns"],
@@ -296,15 +296,15 @@ def loop_phase_margin(gm, ro=10e6, co=150e-15, r2=10e3, c2=159.15e-15, c1=100e-1
     return 180 + np.degrees(np.angle(loop[unity]))
 
 
-def run_cmloop(tmp_path, bench="cmloop", input_offset=None, **params):
+def run_cmloop(tmp_path, bench="cmloop", input_offset=None, standin=None, models="", **params):
     shutil.copy(ROOT / "benches" / f"{bench}.sp", tmp_path / f"{bench}.sp")
     for include in (ROOT / "benches").glob("*.inc"):
         shutil.copy(include, tmp_path / include.name)
     deck = tmp_path / f"{bench}.sp"
     text = deck.read_text()
     settings = " ".join(f"{key}={value}" for key, value in params.items())
-    text = text.replace(".include preamp_bias.inc", f".include {ROOT / 'tests' / 'cases' / 'cm_loop_standin.spice'}\n"
-                        ".include preamp_bias.inc")
+    standin = standin or ROOT / "tests" / "cases" / "cm_loop_standin.spice"
+    text = text.replace(".include preamp_bias.inc", f"{models}.include {standin}\n.include preamp_bias.inc")
     deck.write_text(text)
     bias = tmp_path / "preamp_bias.inc"
     bias_text, count = re.subn(r"^(xpre .* preamp)$", rf"\1 {settings}", bias.read_text(), flags=re.M)
@@ -438,8 +438,8 @@ def test_noise_fails_at_an_operating_point_off_vset(tmp_path):
 
 
 def ramp_inputs():
-    """Input of decisions 11 to 110, in mV: -20 to +20 mV in 99 steps."""
-    return [-20 + 40 * (k - 11) / 99 for k in range(11, 111)]
+    """Input of decisions 11 to 60, in mV: -20 to +20 mV in 49 steps."""
+    return [-20 + 40 * (k - 11) / 49 for k in range(11, 61)]
 
 
 def kit_models(tmp_path):
@@ -449,17 +449,18 @@ def kit_models(tmp_path):
 
 
 def replica_vdsat(tmp_path):
-    """The drain voltage above which the tail replica's output conductance stays within twice its value at
-    1 V, from a DC sweep of its own at the stand-in's gate voltage."""
+    """The drain voltage above which the tail replica's output conductance stays within twice its mean from
+    0.9 to 1 V, from a DC sweep of its own at the stand-in's gate voltage."""
     deck = tmp_path / "vdsat.sp"
     deck.write_text("tail replica\n" + kit_models(tmp_path) +
-                    "vg g 0 0.75\nvd d 0 1\n"
-                    "xt d g 0 0 sg13_hv_nmos w=400u l=4u ng=20 m=1 as=82p ad=76p ps=448u pd=408u\n"
+                    "vg g 0 0.65\nvd d 0 1\n"
+                    "xt d g 0 0 sg13_hv_nmos w=400u l=1u ng=20 m=1 as=82p ad=76p ps=448u pd=408u\n"
                     ".control\ndc vd 0 1 1m\nlet id = -i(vd)\nwrdata sweep.txt id\n.endc\n.end\n")
     simulate(deck)
     drain, current = np.loadtxt(tmp_path / "sweep.txt", usecols=(0, 1), unpack=True)
     gds = np.gradient(current, drain)
-    limit = 2 * gds[-1]
+    near_1v = drain >= 0.9
+    limit = 2 * np.polyfit(drain[near_1v], current[near_1v], 1)[0]
     last = np.nonzero(gds > limit)[0][-1]
     return drain[last] + (gds[last] - limit) / (gds[last] - gds[last + 1]) * (drain[last + 1] - drain[last])
 
@@ -494,12 +495,52 @@ def test_ramp_reports_the_largest_vce(tmp_path, vce):
     assert figures["vce_max_v"] == pytest.approx(1.3, abs=1e-3)
 
 
-@pytest.mark.parametrize("tail_vds", [0.3, 0.6])
+@pytest.mark.parametrize("tail_vds", [0.15, 0.45])
 def test_ramp_vce_and_tail_margin(tmp_path, tail_vds):
     vdsat = replica_vdsat(tmp_path)
-    assert 0.3 < vdsat < 0.6
+    assert 0.15 < vdsat < 0.45
     figures, output = run_ramp(tmp_path, tail_vds=tail_vds)
     assert not errors(output)
     assert figures["vce_max_v"] == pytest.approx(0.9, abs=1e-3)
     assert figures["tail_vds_min_mv"] == pytest.approx(tail_vds * 1e3, abs=0.1)
-    assert figures["tail_margin_mv"] == pytest.approx((tail_vds - vdsat) * 1e3, abs=3)
+    # within one 5 mV slice of the bench's sweep
+    assert figures["tail_margin_mv"] == pytest.approx((tail_vds - vdsat) * 1e3, abs=5)
+
+
+def replica_vdss(tmp_path, vsg):
+    """PSP's saturation voltage of one input pmos at a source-gate voltage vsg, from an op of its own."""
+    deck = tmp_path / "vdss.sp"
+    deck.write_text("input pmos\n" + kit_models(tmp_path) +
+                    f"vs s 0 {vsg}\nxm 0 0 s s sg13_hv_pmos w=40u l=1u ng=4 m=1\n"
+                    ".control\nop\nlet vdss = @n.xm.nsg13_hv_pmos[vdss]\nprint vdss\n.endc\n.end\n")
+    figures, _ = simulate(deck)
+    return figures["vdss"]
+
+
+def run_pair(tmp_path, **params):
+    """The pair bench on the common-mode stand-in, with the kit's pmos as its replica."""
+    return run_cmloop(tmp_path, bench="pair", models=kit_models(tmp_path), **params)
+
+
+@pytest.mark.parametrize("b1, b2", [(1.2, 1.35), (1.35, 1.2)])
+def test_pair_margin_of_the_worse_side(tmp_path, b1, b2):
+    """The stand-in's cs1 sits 0.75 V above the inputs; the higher drain leaves the smaller Vsd."""
+    expected = (1.8 - 1.35 - replica_vdss(tmp_path, 0.75)) * 1e3
+    figures, output = run_pair(tmp_path, b1=b1, b2=b2)
+    assert not errors(output)
+    assert 100 < expected < 400
+    assert figures["margin_mv"] == pytest.approx(expected, abs=1)
+
+
+def test_pair_fails_without_the_pair_nodes(tmp_path):
+    standin = (ROOT / "tests" / "cases" / "cm_loop_standin.spice").read_text()
+    assert "vcs1 cs1 vss {cs1}\n" in standin
+    garbled = tmp_path / "no_pair.spice"
+    garbled.write_text(standin.replace("vcs1 cs1 vss {cs1}\n", ""))
+    figures, output = run_pair(tmp_path, standin=garbled)
+    assert voided(figures, output, "margin_mv")
+
+
+def test_pair_fails_at_an_operating_point_off_vset(tmp_path):
+    figures, output = run_pair(tmp_path, input_offset="20m", a_diff=10)
+    assert voided(figures, output, "margin_mv")

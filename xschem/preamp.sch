@@ -29,18 +29,18 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=bgate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=nbias}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {gate follower charges the 7 pF of mirror gates, which 10 uA alone slews in about 0.5 us} 80 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MBS l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MBS l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=nbias}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=nbias}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 lab=vss}
 T {follower bias, 2.5 uA} 780 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MB0 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MB0 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 lab=ibias}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 lab=vss}
-T {unit mirror, 10 uA, L 4 um so copies at any Vds agree} 1480 40 0 0 0.2 0.2 {}
+T {unit mirror, 10 uA; W/L 40 near weak inversion, so the tail saturates low (L 4 um left it short of saturation); copies near 2 V carry about a fifth more, as simulated} 1480 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RZ w=0.5u l=97.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l13 lab=ibias}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l14 lab=nz}
@@ -49,7 +49,7 @@ C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CZ model=cap_cmim w=26u l=26u m=1 sp
 C {devices/lab_pin.sym} 2800 -30 0 0 {name=l15 lab=nz}
 C {devices/lab_pin.sym} 2800 30 0 0 {name=l16 lab=vss}
 T {1 pF, the loop's dominant pole at ibias} 2880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MB2 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MB2 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l17 lab=pb}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l19 lab=vss}
@@ -96,12 +96,12 @@ C {devices/lab_pin.sym} 3500 430 0 0 {name=l44 lab=rb2}
 C {sg13g2_pr/rppd.sym} 4200 400 0 0 {name=RB3 w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4200 370 0 0 {name=l45 lab=rb2}
 C {devices/lab_pin.sym} 4200 430 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 400 0 0 {name=MB3 l=4u w=50u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.25p ad=9.5p ps=77.12u pd=51.52u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 400 0 0 {name=MB3 l=1u w=50u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.25p ad=9.5p ps=77.12u pd=51.52u}
 C {devices/lab_pin.sym} 4920 370 0 1 {name=l47 lab=pg}
 C {devices/lab_pin.sym} 4880 400 0 0 {name=l48 lab=nbias}
 C {devices/lab_pin.sym} 4920 430 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 4920 400 0 1 {name=l50 lab=vss}
-T {I0 = 12.5 uA, V0 = I0 R_B = 0.375 V} 4980 440 0 0 0.2 0.2 {}
+T {I0 = 12.5 uA, V0 = I0 R_B = 0.375 V, some 0.45 V with the copy's Vds} 4980 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 400 0 0 {name=MPG l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=3.8p ps=41.36u pd=20.76u}
 C {devices/lab_pin.sym} 5620 430 0 1 {name=l51 lab=pg}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l52 lab=pg}
@@ -115,13 +115,13 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l56 lab=pg}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l58 lab=vdd}
 T {tail I1 = 3 x MPG, about 100 uA} 80 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l59 lab=b1}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l60 lab=inp}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l61 lab=cs1}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l62 lab=cs1}
-T {40 um2 for 0.7 mV of Vth sigma, W/L 160 for gain, well on source} 780 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+T {40 um2 for 0.7 mV of Vth sigma, well on source; W/L 40 keeps Vsg high enough to stay saturated at vcm 0.7 V, ff 125 C (W/L 160 did not)} 780 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l63 lab=b2}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l64 lab=inn}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l65 lab=cs1}
@@ -184,23 +184,23 @@ C {devices/lab_pin.sym} 3520 1170 0 1 {name=l103 lab=c2}
 C {devices/lab_pin.sym} 3480 1200 0 0 {name=l104 lab=b2}
 C {devices/lab_pin.sym} 3520 1230 0 1 {name=l105 lab=e2}
 C {devices/lab_pin.sym} 3520 1200 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1200 0 0 {name=MK1 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1200 0 0 {name=MK1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 4220 1170 0 1 {name=l107 lab=c1}
 C {devices/lab_pin.sym} 4180 1200 0 0 {name=l108 lab=nbias}
 C {devices/lab_pin.sym} 4220 1230 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 4220 1200 0 1 {name=l110 lab=vss}
 T {2 uA bleed keeps a cut-off side's cascode conducting, so its collector stays held} 4280 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 1200 0 0 {name=MK2 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 1200 0 0 {name=MK2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 4920 1170 0 1 {name=l111 lab=c2}
 C {devices/lab_pin.sym} 4880 1200 0 0 {name=l112 lab=nbias}
 C {devices/lab_pin.sym} 4920 1230 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 4920 1200 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5600 1200 0 0 {name=MT l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=82p ad=76p ps=448.2u pd=407.6u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 1200 0 0 {name=MT l=1u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=82p ad=76p ps=448.2u pd=407.6u}
 C {devices/lab_pin.sym} 5620 1170 0 1 {name=l115 lab=e2}
 C {devices/lab_pin.sym} 5580 1200 0 0 {name=l116 lab=nbias}
 C {devices/lab_pin.sym} 5620 1230 0 1 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 5620 1200 0 1 {name=l118 lab=vss}
-T {tail I2 = 100 uA, W/L 100 and L 4 um: 95 % of its current by 0.17 V at ss -40 C} 5680 1240 0 0 0.2 0.2 {}
+T {tail I2 = 100 uA; W/L 400: its gds is within twice its value at 1 V above 0.19 to 0.27 V over corners, with e2 at 0.31 V or more} 5680 1240 0 0 0.2 0.2 {}
 T {output clamp and equalizer} 0 1480 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 1600 0 0 {name=QO1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l119 lab=outn}
@@ -281,7 +281,7 @@ T {56k over 24k, vset = vdd - 0.7 Vsg, 20 kohm so C2 hardly drags it} 2880 2040 
 C {sg13g2_pr/rppd.sym} 3500 2000 0 0 {name=RS2 w=0.5u l=46.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3500 1970 0 0 {name=l171 lab=vset}
 C {devices/lab_pin.sym} 3500 2030 0 0 {name=l172 lab=va}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2000 0 0 {name=MSS l=4u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.8p ad=22.8p ps=145.2u pd=124.6u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2000 0 0 {name=MSS l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.8p ad=22.8p ps=145.2u pd=124.6u}
 C {devices/lab_pin.sym} 4220 1970 0 1 {name=l173 lab=va}
 C {devices/lab_pin.sym} 4180 2000 0 0 {name=l174 lab=nbias}
 C {devices/lab_pin.sym} 4220 2030 0 1 {name=l175 lab=vss}
@@ -297,7 +297,7 @@ C {devices/lab_pin.sym} 5580 2000 0 0 {name=l180 lab=vbrep}
 C {devices/lab_pin.sym} 5620 1970 0 1 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 5620 2000 0 1 {name=l182 lab=vdd}
 T {load replica at 4/5, 40 uA, so C2 hardly drags vbrep} 5680 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6300 2000 0 0 {name=MBR l=4u w=166.4u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=34.74p ad=31.62p ps=193.9u pd=172.5u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 2000 0 0 {name=MBR l=1u w=166.4u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=34.74p ad=31.62p ps=193.9u pd=172.5u}
 C {devices/lab_pin.sym} 6320 1970 0 1 {name=l183 lab=nbr}
 C {devices/lab_pin.sym} 6280 2000 0 0 {name=l184 lab=nbias}
 C {devices/lab_pin.sym} 6320 2030 0 1 {name=l185 lab=vss}

@@ -4,7 +4,8 @@ Output common mode after power-up misses its limit
 cm_powerup is the worst of \|Vcm - vset\| over cycles 10 to 100 of both
 starts, sampled 1 ns before each rising clock edge, 0.05 ns before lat rises
 and through the strongArm's integration (lat rising until dp + dn falls below
-1.5 vdd). It is not met. The attempts so far, each a powerup run at tt:
+1.5 vdd). It missed in the first three attempts and is met since the fourth.
+The attempts, each a powerup run at tt unless named:
 
 1. First cut: 287 mV. The tail mirrors slewed for 19 cycles after the supply
    ramp (see "Bias mirrors slewed for 19 cycles after power-up") and the
@@ -21,10 +22,22 @@ and through the strongArm's integration (lat rising until dp + dn falls below
    that the input device draws when lat rises. It over-corrected, with a
    +38 mV spike while lat was rising and 112 mV at worst, and was withdrawn.
 
-Two effects remain. The second stage is not equalized in the reset phase at
-this input: with +-5 mV in, outp and outn stay 100 to 140 mV apart through
+4. The second design review's repairs (T1, T2, T3, T6): the bias loop
+   compensated (RZ, CZ); vset from a 20 kohm divider with 2 pF and vbrep from
+   a load replica at 40 uA with 2 pF, so that the sample phase no longer
+   drags them; 100 fF from each preamp output to vdd against the strongArm's
+   kickback; PMOS-only ref and smp switches with half-size dummies; 2 uA
+   bleeds under the cascodes. With the preamp drawn and extracted, 41 mV at
+   tt (`signoff sim signoff/sorrel_trip.toml` of the powerup bench at tt).
+5. After the mirrors went to L = 1 um and the input pair to 40 um by 1 um
+   (design notes "npn tail short of saturation by its output conductance"
+   and "Input pair out of saturation at 0.7 V input, fast corners"):
+   {CM5}
+
+What follows was read before attempt 4. The second stage was not equalized
+in the reset phase at this input: with +-5 mV in, outp and outn stay 100 to 140 mV apart through
 the equalizer, and the common mode that the loop holds depends on which side
-carries the current. When lat rises the strongArm pulls both preamp outputs
+carried the current. When lat rose the strongArm pulled both preamp outputs
 down by about 80 mV for some 0.2 ns. The cmfb node is dominated by about
-0.6 pF of load-gate capacitance against 0.2 pF of C1, so the loop corrects
+0.6 pF of load-gate capacitance against 0.2 pF of C1, so the loop corrected
 both only over several cycles.

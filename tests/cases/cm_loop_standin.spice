@@ -4,10 +4,12 @@
 * The transconductance is 1.5 gm while the boost input (ref or smp, chosen by boost_ref) is high.
 * For the noise bench, the outputs also carry a_diff times the input through a noiseless 10 MHz pole,
 * and plus and minus the voltage on a noisy noise_r across noise_c.
+* For the pair bench, the input pair's source and drains (cs1, b1, b2) and the tail drain (e2) sit at
+* fixed levels,.
 
 .subckt preamp vdd vss inp inn ibias outp outn pgate cmfb vset eq eq_b ref ref_b smp smp_b bgate
 + gm=0.5m ro=10meg co=150f r2=10k c2=159.15f c1=100f cg=600f boost_ref=1
-+ a_diff=0 noise_r=1 noise_c=1.5915p
++ a_diff=0 noise_r=1 noise_c=1.5915p cs1=1.8 b1=1.2 b2=1.2
 vvset vset vss 2.35
 vlevel level vss 2.0
 bload oc vset i = {gm} * (1 + 0.5 * ({boost_ref} > 0.5 ? v(ref, vss) : v(smp, vss)) / {vdd}) * (v(pgate, vss) - v(level, vss))
@@ -28,6 +30,10 @@ c1b outn cmfb {c1}
 cgate pgate vdd {cg}
 rbias ibias vss 50k
 xbias ibias bgate vss bias_loop
+vcs1 cs1 vss {cs1}
+vb1 b1 vss {b1}
+vb2 b2 vss {b2}
+ve2 e2 vss 0.4
 .ends preamp
 
 * the bias loop: none here; the biasloop test puts a known transfer function in its place

@@ -50,7 +50,7 @@ vsmp smp vss pulse(0 {vdd} {tfirst - tclk + 0.6n} 0.05n 0.05n {19.8n + eq_gap} {
 vlat lat vss pulse(0 {lat_stuck > 0.5 ? 0 : vdd} {tfirst - tclk + 0.9n} 0.05n 0.05n {19.15n - 0.05n} {tclk})
 
 * preamp nodes that the ramp and power-up benches probe: five npn Vce, the tail at tail_vds, the mirror
-* gate at 0.75 V
+* gate at 0.65 V
 xpreamp vss preamp_nodes tail_vds={tail_vds} vce1={vce1} vce2={vce2} vceb={vceb} vcer={vcer}
 
 * preamp outputs and strongArm nodes, for the power-up bench
@@ -77,6 +77,6 @@ vc2 c2 vss {tail_vds + vce2}
 vb1 b1 vss 1.2
 vb2 b2 vss {1.2 - vceb}
 vnq nq vss {vcer}
-vnbias nbias vss 0.75
+vnbias nbias vss 0.65
 vvcas vcas vss 1.6
 .ends preamp_nodes

@@ -1,0 +1,44 @@
+sorrel_trip input pair saturation at the trip point, decision-phase operating point
+.param vdd=3.3 vcm=1.05
+.include preamp_bias.inc
+.include strongarm_load.inc
+
+* a replica of each input pmos at the pair's own source and gate, its drain at ground, gives the
+* saturation voltage (PSP's vdss) at the pair's gate-source voltage (design review T16)
+ecs1 rcs1 0 xpre.cs1 0 1
+xr1 0 inp rcs1 rcs1 sg13_hv_pmos w=40u l=1u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xr2 0 inn rcs1 rcs1 sg13_hv_pmos w=40u l=1u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+.control
+set num_threads=1
+* inputs equal: the trip point of a comparator without mismatch, outputs at vset
+alter vcmtarget dc = 0
+.include preamp_bias_search.inc
+let vsd1 = v(xpre.cs1) - v(xpre.b1)
+let vsd2 = v(xpre.cs1) - v(xpre.b2)
+let vdss1 = @n.xr1.nsg13_hv_pmos[vdss]
+let vdss2 = @n.xr2.nsg13_hv_pmos[vdss]
+echo M1: Vsd $&vsd1 V against vdss $&vdss1 V; M2: Vsd $&vsd2 V against vdss $&vdss2 V
+let e2 = v(xpre.e2)
+echo tail drain e2 at $&e2 V
+let margin_mv = (vsd1 - vdss1) * 1e3
+if (vsd2 - vdss2) * 1e3 < margin_mv
+  let margin_mv = (vsd2 - vdss2) * 1e3
+end
+let vsg = v(xpre.cs1) - v(inp)
+if $swing > 50m
+  echo Error: an output is $&swing_mv mV from vset at the operating point
+else
+  if vsg < 0.2
+    echo Error: the pair's source cs1 is $&vsg V above its gates: no pair conducts there
+  else
+    if vdss1 <= 0 | vdss2 <= 0
+      echo Error: the replica gave no saturation voltage
+    else
+      print margin_mv
+    end
+  end
+end
+rusage time
+.endc
+.end

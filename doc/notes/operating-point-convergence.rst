@@ -1,0 +1,27 @@
+Operating points that did not converge
+======================================
+
+After the mirrors and the input pair were resized, the operating point of
+the benches that share benches/preamp_bias.inc (cmloop, noise, pair,
+biasloop, preamp_noise) failed at some corners and crossings with "Transient
+op failed, timestep too small": the noise bench at slow_cold and 125 C, the
+pair bench at one crossing, and without noopiter the cmloop bench at most
+corners.
+
+Cause. In the decision phase the C2 plates sit between open switches and
+have no DC path, and in the reset phase the servo that sets cmfb closes a loop
+of very high gain through 1e11 H. Gmin stepping and the pseudo-transient start
+then stalled.
+
+Attempts, each on the failing runs' own decks:
+
+1. rshunt of 1e12 ohm, then 1e10 ohm on every node: the noise and pair
+   cases converged, the reset-phase state of cmloop at fast_hot did not.
+2. Servo gain 10 instead of 100, run twice from the level found: cmloop
+   converged but left 4.5 mV of error in one op, and other corners still
+   failed. Withdrawn.
+3. rshunt of 1e9 ohm with noopiter: every bench converged at every corner
+   and crossing, at vcm 0.7 and 1.4 V. It draws 3.6 nA at most, and from
+   1 kHz its 1 Gohm is above the impedance of the two C1 on cmfb. The noise
+   estimate at slow_cold and 125 C read 10.6068 uV with 1e12 ohm and 10.6153
+   uV with 1e9 ohm. Kept.

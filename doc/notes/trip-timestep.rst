@@ -1,0 +1,31 @@
+Transient runs stopped on a timestep too small
+==============================================
+
+Two transient runs stopped with "Timestep too small ... trouble with
+xdut.xpreamp.xqo1", the output-clamp npn, and gave no figure:
+
+- the trip run of fast_hot sample 6 at 1.44 us, in the full
+  `signoff run signoff/sorrel_trip.toml` of this revision (the second design
+  review had seen the same stop once at tt with the ripple edge at 1.0 ns);
+- the ramp at the crossing ss, -40 C, 3.0 V (rppd high), vcm 1.4 V, at 52 ns
+  during the supply ramp, in `make crossings` with 1e12 ohm from every node
+  to ground.
+
+Each stops at the same instant when its own deck is run alone.
+
+Cause. Not traced further than the instance: the output-clamp npn, with base
+and emitter on one preamp output and collector on the other, whose VBIC
+equations did not converge at any step size at that instant. The stop comes
+and goes with small changes of the matrix: the ramp case ran through without
+the 1e12 ohm shunts that the trip case had needed.
+
+Attempts, each on both runs' own decks:
+
+1. rshunt 1e9 ohm: the trip case passed with its offset moved by 20 uV
+   (4.35 against 4.33 mV). Not kept.
+2. rshunt 1e12 ohm: the trip case passed (offset 4.33 mV, shift 0.28 mV),
+   the ramp case stopped.
+3. gmin 1e-11 (ten times ngspice's default): both passed, the trip case
+   with offset 4.33 mV and shift 0.28 mV, the ramp case with 0 wrong
+   decisions and a tail margin of 204.6 mV (204.7 mV without the option).
+   Kept for every bench.

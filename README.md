@@ -41,52 +41,50 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet) and was
-made by `signoff run signoff/sorrel_trip.toml`, the run that `.ci/run` makes,
-on this revision. Each corner's figure is the worst over its input common
-modes (0.7 and 1.4 V where the row names them) and, for the mismatch rows,
-over its 20 fixed-seed samples. signoff also writes the table to
+Every figure below was made by `signoff run signoff/sorrel_trip.toml` in
+{CIRUN}. The preamp is simulated from its drawn layout, extracted with
+capacitance (marked extracted); clkgen, strongarm and srlatch from their
+schematics. Each corner's figure is the worst over its input common modes
+(0.7 and 1.4 V where the row names them) and, for the mismatch rows, over its
+20 fixed-seed samples. signoff also writes the table to
 build/signoff/sorrel_trip/spec/table.md.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| offset, one sigma of 20 samples | at most 3 mV | 1.52 mV | | | met |
-| clock-to-valid delay at 5 mV | at most 8 ns | 1.61 ns | 1.74 ns | 1.66 ns | met |
-| trip shift under 100 mV, 20 MHz ripple | at most 2 mV | 0.09 mV | 0.05 mV | 0.17 mV | met |
-| the same, stretch | at most 0.5 mV | 0.09 mV | 0.05 mV | 0.17 mV | met (stretch) |
-| output common mode, cycles 10 to 100 | at most 50 mV | 184 mV | 152 mV | 179 mV | pending |
-| input noise, .noise estimate at 125 C | at most 300 uV | 11.7 uV | 11.4 uV | 12.1 uV | met |
-| supply power, 3.3 V, 25 MHz | at most 2 mW | 1.28 mW | | | met |
-| model delay against transistors | within 20 % | | | | pending, not built |
-| wrong ramp decisions, typical | 0 | 0 | | | met |
-| wrong ramp decisions | 0 | 0 | 0 | 0 | met |
-| largest npn Vce | at most 1.5 V | 1.17 V | 1.18 V | 1.06 V | met |
-| npn tail Vds above Vdsat | at least 0 mV | 186 mV | 131 mV | 265 mV | met |
-| CM loop phase margin | at least 45 deg | 73.4 deg | 74.2 deg | 73.8 deg | met |
+{TABLE}
 
 The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd low,
 cap and HBT slow) and fast_hot (ff, 3.6 V, 125 C, rppd high, cap and HBT
 fast). The noise row runs every corner at 125 C. The input noise follows the
 specification's definition (output noise from 10 kHz to 1 GHz over the gain
 at 10 kHz) and is an estimate from .noise, since ngspice has no periodic
-noise analysis. The output common mode is sampled 1 ns before each rising
-clock edge, just before lat rises and through the strongArm's integration,
-and misses its limit (design note "Output common mode after power-up misses
-its limit"). What is not built yet is listed in signoff/pending.
+noise analysis. The rows below the line are the project's own, from the
+third design review (doc/design_review.rst). The crossing ff, -40 C, 3.6 V at
+vcm 1.4 V runs in CI from signoff/ff_cold_high_supply.toml ({FFCOLD}).
 
-A run of the trip bench takes 1.5 to 2.4 CPU minutes. In the four
-clean-clone runs of `.ci/run` made while this revision was closed, with the
-same netlists and bench measurements, the bench runs took 129 to 160 CPU
-minutes, about 10 of them the fault's three powerup reruns, and the whole of
-CI took 19 to 23 minutes on 8 cores. The figures were the same in all four.
+The six crossings of the design review (ss or ff at the far ends of supply
+and temperature, with the passives at the other extreme) were run once by
+`make crossings`; every figure is in doc/crossings/ ({CROSS}). The ripple
+edge was swept by `make ripple-sweep` ({RIPPLE}), and the offset attributed
+to device groups by `make offset-attribution` ({ATTR}). What is not built
+yet is listed in signoff/pending.
+
+{CPU}
 
 ## Use
 
 Two commands run everything from the project's root:
 
 ```
-make          # netlists the cells and runs the whole comparator at tt (the ramp), printing its decisions
+make          # netlists the cells, draws the preamp and runs the whole comparator at tt (the ramp)
 make test     # pytest, then signoff run on every configuration in signoff/
+```
+
+Outside CI, each writing its figures into doc/:
+
+```
+make crossings            # the six crossings, ramp and delay at vcm 0.7 and 1.4 V, powerup, cmloop, biasloop, pair
+make ripple-sweep         # the trip bench with the ripple edge moved, on the worst samples of a signoff run
+make offset-attribution   # the offset sigma of each device group alone, on the schematic at tt
+make layout-png           # doc/preamp_layout.png from the drawn preamp
 ```
 
 The project needs `signoff`, its sign-off tool, installed on the machine. Its
@@ -102,10 +100,29 @@ prints. `.ci/run` installs what the build and the tests use and calls
 | xschem/ | the four leaf cells and their symbols |
 | xschem/src/ | listings from which xschem/typeout.py types out the four cells |
 | spice/ | sorrel_trip.spice, the hand-written top cell |
+| layout/ | preamp.tcl, the Magic script that draws the preamp; devices.py, which draws its kit PCells; plot.py |
 | benches/ | one ngspice deck for each bench |
-| signoff/ | sorrel_trip.toml, the copy of the locked limits, pending |
+| signoff/ | sorrel_trip.toml, preamp.toml (the drawn preamp alone), ff_cold_high_supply.toml (a crossing), the copy of the locked limits, pending |
+| crossings/, attribution/ | configurations for the runs outside CI |
+| sorrel_trip/ | rules.py (LU.b and wide-metal spacing on the GDS), attribution.py, ripple_sweep.py |
 | tests/ | pytest tests, tests/cases/ (behavioural stand-ins), tests/faults/ (planted faults) |
-| doc/ | design review table, design notes |
+| doc/ | design review table, design notes, the layout plot, crossings/ and runs/ (figures of the runs outside CI) |
+
+## Layout
+
+layout/preamp.tcl draws the preamp in Magic by explicit coordinates: kit
+PCells drawn one at a time by KLayout (layout/devices.py) and npn13G2 from the
+kit's GDS, in three rows with metal3 risers to metal4 tracks and metal5 spines.
+The PMOS input pair is ABBA in its own well on cs1 between dummies, the npn
+pair ABBA between dummy npn, the rppd loads interdigitated with R_B between
+dummies, C1 and C2 point-symmetric inside a ring of dummy capacitors, and a
+substrate tie ring surrounds the cell. `make layout` writes
+build/layout/preamp.gds, which is not committed; doc/preamp_layout.png is
+its plot. signoff/preamp.toml holds the preamp to DRC and LVS, its noise row
+and LU.b and the wide-metal spacing rules, which sorrel_trip/rules.py measures
+on the GDS, and plants a layout fault (tests/faults/tie_strip_missing.patch).
+Since the mirrors went to L = 1 um the nmos row has room to spare; the cell
+has not been compacted.
 
 pytest runs every bench deck on behavioural stand-ins of the comparator and of
 the preamp's common-mode loop (tests/cases/), whose offset, ripple coupling,
