@@ -56,9 +56,10 @@ CROSSINGS := ss_cold_rppd_high,ff_hot_low_supply,slow_cold_passives_fast,fast_ho
 crossings: netlist layout
 	@status=0; \
 	signoff sim crossings/crossings.toml ramp delay --corner $(CROSSINGS) --at vcm=0.7,1.4 -j 8 --out build/crossings/transient || status=1; \
-	signoff sim crossings/crossings.toml powerup cmloop biasloop pair --corner $(CROSSINGS) -j 8 --out build/crossings/loops || status=1; \
+	signoff sim crossings/crossings.toml powerup --corner $(CROSSINGS) -j 8 --out build/crossings/powerup || status=1; \
+	signoff sim crossings/crossings.toml cmloop biasloop pair --corner $(CROSSINGS) --at vcm=0.7,1.4 -j 8 --out build/crossings/loops || status=1; \
 	mkdir -p doc/crossings; \
-	for run in transient loops; do \
+	for run in transient powerup loops; do \
 	  cp build/crossings/$$run/spec/table.md doc/crossings/$$run.md; \
 	  cp build/crossings/$$run/spec/values.csv doc/crossings/$$run.csv; \
 	done; \

@@ -38,6 +38,7 @@ lcmfb cmfb_dc cmfb 1e11
 * between open switches; 1 Gohm from every node to ground gives them a DC level, and the gmin steps of
 * the op then converge at every corner and crossing (1e12 and 1e10 ohm did not). It draws 3.6 nA at most,
 * a thousandth of the smallest bias current, and from 1 kHz, where the sweeps start, it is above the
-* 0.8 Gohm of the two C1 on cmfb.
-.option noopiter rshunt=1e9
+* 0.8 Gohm of the two C1 on cmfb. The op converges with ngspice's own gmin, which the transient benches
+* raise to 1e-11 (the op failed at tt with it), so the decks set it back.
+.option noopiter rshunt=1e9 gmin=1e-12
 .csparam vdd_c=vdd

@@ -25,3 +25,9 @@ Attempts, each on the failing runs' own decks:
    1 kHz its 1 Gohm is above the impedance of the two C1 on cmfb. The noise
    estimate at slow_cold and 125 C read 10.6068 uV with 1e12 ohm and 10.6153
    uV with 1e9 ohm. Kept.
+4. Once the transient benches took gmin 1e-11 (design note "Transient runs
+   stopped on a timestep too small"), the op of cmloop and biasloop failed
+   at tt again, and the cmloop op at the crossing ff, 125 C, 3.6 V with the
+   passives slow. benches/preamp_bias.inc sets gmin back to ngspice's 1e-12
+   for its decks; with it every op converged at the three corners and the
+   six crossings.
