@@ -97,7 +97,7 @@ def test_trip_fails_without_a_comparator(tmp_path):
     assert "offset_mv" not in figures and "shift_mv" not in figures
 
 
-# The trip point is searched in cycles 6 to 15 and again in cycles 64 to 67, about 2.1 us later.
+# The trip point is searched in cycles 10 to 19 and again in cycles 68 to 71, about 2.1 us later.
 @pytest.mark.parametrize("drift, moved", [("0", 0), ("-25u", -0.052), ("25u", 0.052)])
 def test_trip_voids_a_trip_point_that_drifts(tmp_path, drift, moved):
     figures, output = run_bench(tmp_path, "trip", offset="1.3m", drift=drift)
@@ -112,7 +112,7 @@ def test_trip_voids_a_trip_point_that_drifts(tmp_path, drift, moved):
         assert figures["offset_mv"] == pytest.approx(1.3, abs=0.011)
 
 
-@pytest.mark.parametrize("bench, cycle", [("trip", 9), ("trip", 40), ("trip", 62), ("delay", 9), ("delay", 33),
+@pytest.mark.parametrize("bench, cycle", [("trip", 12), ("trip", 40), ("trip", 66), ("delay", 9), ("delay", 33),
                                           ("ramp", 37), ("power", 20)])
 def test_a_missed_decision_voids_the_run(tmp_path, bench, cycle):
     """Neither dp nor dn falls in one cycle, and the outputs repeat the decision before."""

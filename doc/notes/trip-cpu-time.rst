@@ -22,14 +22,16 @@ Attempts on sample 1 at tt, each against offset 1.23 mV and shift 0.11 mV:
 3. Shorter searches (design review R4, T14): the offset search from 5.12 mV
    in 10 steps, and each ripple search from 0.32 mV in 4 steps (40 uV
    resolution, +-0.6 mV range, above the 0.5 mV stretch limit), with 3
-   settling cycles around the ripple's switching: 67 cycles instead of 112.
+   settling cycles around the ripple's switching: 71 cycles instead of 112.
    A shift beyond the range voids the run, so the shorter range can fail a
-   row unmeasured but never pass it unseen. A first cut also started the
-   offset search at decision 3 instead of 6: in the full `signoff run` that
-   followed, the search after the ripple disagreed with it by more than
-   20 uV in 12 of the 60 runs, which were voided, and it went back to 6.
-   The runs of that signoff run took 104 to 145 CPU seconds with eight
-   sharing the machine; {TRIPCPU}
+   row unmeasured but never pass it unseen. The offset search first started
+   at decision 3: in the full `signoff run` that followed, the search after
+   the ripple disagreed with it by more than 20 uV in 12 of the 60 runs,
+   which were voided. From decision 6, the clean-clone `.ci/run` of commit
+   921bb75 voided 1 of 60 (tt sample 8: 0.01 mV against -0.035 mV after the
+   ripple); its own deck from decision 10 or 14 found -0.03 mV, within the
+   search's 10 uV of the -0.035 mV after. It starts at decision 10. The runs
+   of that `.ci/run` took {TRIPCPU}
 
 The ramp bench went from 100 decisions to 50 (0.8 mV apart, 30 of them beyond
 10 mV) for the same reason.
