@@ -1,7 +1,7 @@
 sorrel_trip ramp: -20 to +20 mV over 50 decisions, npn Vce and tail margin
 .include ../spice/sorrel_trip.spice
 .param vdd=3.3 vcm=1.05
-* 50 decisions, 0.8 mV apart, 30 of them beyond 10 mV; 100 took twice the CPU time for no more cases
+* 50 decisions, 0.82 mV apart, 26 of them beyond 10 mV; 100 took twice the CPU time
 .param decisions=50
 .param tclk=40n tfirst=120n tramp0='tfirst+10*tclk' tramp1='tramp0+(decisions-1)*tclk'
 

@@ -36,7 +36,7 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - the reference npn tracks the HBT corner, and the tail is a wide device,
        400 um by 1 um since its saturation is judged by output conductance
        (T10).
-     - npn_tail_saturated at every corner, run in CI ({TAIL}).
+     - npn_tail_saturated at every corner, run in CI (116 mV at worst, at slow_cold).
    * - R3
      - every decision phase: after the latch fires the outputs run apart,
        saturate a cascode and npn, and pull the tail out of saturation.
@@ -98,7 +98,8 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - serious
      - search at several ripple delays, from 2 ns before eq opens until the
        latch has decided, in both polarities.
-     - `make ripple-sweep` (T5): {T5S1}
+     - `make ripple-sweep` (T5), run in 0.5 ns steps: see T5. Listed in
+       signoff/pending (ripple_window).
    * - S2
      - powerup: the common mode is read 1 ns before the clock edge, before
        ref and eq open and the latch kicks the outputs.
@@ -109,7 +110,7 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
        loop has settled, the samples during the integration stand up to
        89 mV from vset while those 1 ns before the clock edge stay within
        38 mV. cm_powerup is met since the fourth attempt of the design note
-       "Output common mode after power-up misses its limit" ({CM}).
+       "Output common mode after power-up misses its limit" (26 to 40 mV over the three corners).
    * - T1
      - cm_powerup: vset and vbrep are soft. Each sample phase switches
        2 C2 onto them, which at 25 MHz acts like 66 kohm, so a cycle removes
@@ -119,7 +120,7 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - vset from a 20 kohm divider with 2 pF of cap_cmim to vdd, vbrep from a
        load replica at 40 uA with 2 pF (design note "Output common mode after
        power-up misses its limit", attempt 4).
-     - cm_powerup at every corner, both starts, run in CI ({CM}).
+     - cm_powerup at every corner, both starts, run in CI (26 to 40 mV over the three corners).
    * - T2
      - cm_powerup: the strongArm input pair draws 9 to 10 fC a side when lat
        rises onto about 130 fF at each preamp output, a common-mode dip of
@@ -137,15 +138,16 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
        ibias and a zero on the follower's pole.
      - biasloop, a loop-gain bench held by the project's own row
        bias_loop_stability (at least 45 deg, worst over every unity-gain
-       crossing), at every corner, run in CI ({BIAS}). The crossings
-       were run once ({BIASX}).
+       crossing), at every corner, run in CI (61.1 deg at worst). At the six
+       crossings it read 49.5 deg at worst, at ff, -40 C, 3.6 V
+       (doc/crossings/).
    * - T4
      - npn_vce at ff, -40 C, 3.6 V, vcm 1.4 V: the off-side npn and its
        cascode stop conducting and the collector floats to 1.517 V.
      - serious
      - 2 uA bleeds (MK1, MK2) under each cascode keep it conducting.
      - signoff/ff_cold_high_supply.toml, a configuration of the project's
-       own that CI runs with ramp and powerup at that crossing ({T4}).
+       own that CI runs with ramp and powerup at that crossing (npn_vce 1.03 V).
    * - T5
      - trip: one edge position a polarity is searched in CI; the R8 sweep
        has not run.
@@ -153,7 +155,11 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - `make ripple-sweep` reruns the trip bench's own decks from a signoff
        run with the ripple delay moved, on the largest-offset and
        largest-shift samples.
-     - {T5}
+     - run once in 0.5 ns steps at every corner (doc/runs/README.md): the
+       worst edge lies from 1 ns before the clock edge to the clock edge,
+       0.08 mV above the bench's 0.5 ns position, 0.44 mV at worst. CI does
+       not search there yet, and the 0.1 ns steps have not run: listed in
+       signoff/pending (ripple_window).
    * - T6
      - cm_powerup: the NMOS half of each ref and smp transmission gate is off
        near the cmfb level, so its PMOS channel charge lands on cmfb
@@ -171,7 +177,7 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
        emitter.
      - powerup prints the largest reverse Vbe of the input npn through both
        starts and the overload, held by the project's own row
-       npn_vbe_reverse (at most 0.8 V) at every corner, run in CI ({VBE}).
+       npn_vbe_reverse (at most 0.8 V) at every corner, run in CI (0.27 V at worst).
    * - T8
      - a missed decision reads as a repeat of the previous one.
      - moderate
@@ -181,7 +187,7 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
        the trip point after several opposite decisions).
      - pytest cases with a missed decision and a lat that never rises;
        hysteresis held by the project's own row (at most 0.2 mV) at every
-       corner, run in CI ({HYST}). It is measured by the delay bench.
+       corner, run in CI (0.06 mV at worst). It is measured by the delay bench.
    * - T9
      - delay times the rising output only, 0.08 ns early at tt.
      - moderate
@@ -198,7 +204,7 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
        the tail's lowest drain voltage. By that measure the tail missed, and
        every mirror on nbias went to L = 1 um (design note "npn tail short of
        saturation by its output conductance").
-     - npn_tail_saturated at every corner, run in CI ({TAIL}).
+     - npn_tail_saturated at every corner, run in CI (116 mV at worst, at slow_cold).
    * - T11
      - noise and cmloop pin the output common mode to vset; cmloop holds lat
        low in both states and reads the phase at the last unity crossing.
@@ -215,7 +221,8 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - renamed cmfb_references_swapped, with first lines that say what it
        does.
      - the fault in signoff/sorrel_trip.toml, judged on cm_powerup in CI
-       ({FAULT}).
+       (in the full `signoff run` made before commit 98cc9f3 it read 211 to
+       565 mV under the fault against 26 to 40 mV without).
    * - T13
      - the stand-in tests miss several worst picks in both orders and
        must-fail cases for delay, power, powerup, noise and the ripple
@@ -238,7 +245,7 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - moderate
      - delay prints the smallest gap between the phase edges.
      - the project's own row clock_gap (at least 0.1 ns) at every corner,
-       run in CI ({GAP}).
+       run in CI (0.184 ns at worst).
    * - T16
      - the PMOS input pair leaves saturation at vcm 0.7 V at the fast
        corners.
@@ -246,19 +253,20 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - the pair went from 80 um by 0.5 um to 40 um by 1 um (design note
        "Input pair out of saturation at 0.7 V input, fast corners").
      - the pair bench and the project's own row pair_saturated (at least
-       0 mV at vcm 0.7 and 1.4 V) at every corner, run in CI ({PAIR});
-       the crossings were run once.
+       0 mV at vcm 0.7 and 1.4 V) at every corner, run in CI (78 mV at worst, at fast_hot and vcm 0.7 V);
+       at the crossings 115 mV at worst (doc/crossings/).
    * - T17
      - a hand sum of the offset (about 1.1 mV) falls short of the 1.52 mV
        measured.
      - moderate
      - `make offset-attribution` runs the trip bench with one device group's
        mismatch at a time, on the schematic at tt over the 20 samples.
-     - {T17}
+     - built and tested, not run yet: listed in signoff/pending
+       (offset_attribution).
    * - T18
      - npn Vce is tracked only on the ramp.
      - moderate
      - powerup tracks every npn Vce and vcas through both starts and the
        overload.
      - the project's own row npn_vce_powerup (at most 1.5 V) at every corner,
-       run in CI ({VCEP}).
+       run in CI (0.97 V at worst).

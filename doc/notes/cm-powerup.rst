@@ -32,7 +32,9 @@ The attempts, each a powerup run at tt unless named:
 5. After the mirrors went to L = 1 um and the input pair to 40 um by 1 um
    (design notes "npn tail short of saturation by its output conductance"
    and "Input pair out of saturation at 0.7 V input, fast corners"):
-   {CM5}
+   26.3 mV at tt, 40.1 mV at slow_cold and 34.5 mV at fast_hot in the
+   clean-clone `.ci/run` of the README, and 23 to 35 mV at the six crossings
+   (doc/crossings/).
 
 What follows was read before attempt 4. The second stage was not equalized
 in the reset phase at this input: with +-5 mV in, outp and outn stay 100 to 140 mV apart through

@@ -31,7 +31,7 @@ Attempts on sample 1 at tt, each against offset 1.23 mV and shift 0.11 mV:
    921bb75 voided 1 of 60 (tt sample 8: 0.01 mV against -0.035 mV after the
    ripple); its own deck from decision 10 or 14 found -0.03 mV, within the
    search's 10 uV of the -0.035 mV after. It starts at decision 10. The runs
-   of that `.ci/run` took {TRIPCPU}
+   of that `.ci/run` took 128 CPU seconds each on average.
 
-The ramp bench went from 100 decisions to 50 (0.8 mV apart, 30 of them beyond
+The ramp bench went from 100 decisions to 50 (0.82 mV apart, 26 of them beyond
 10 mV) for the same reason.

@@ -42,32 +42,66 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 ## Results
 
 Every figure below was made by `signoff run signoff/sorrel_trip.toml` in
-{CIRUN}. The preamp is simulated from its drawn layout, extracted with
+the clean-clone `.ci/run` of commit 761c62f (8 cores, an empty HOME), which ended SIGNOFF OPEN with every row met but model_delay. The preamp is simulated from its drawn layout, extracted with
 capacitance (marked extracted); clkgen, strongarm and srlatch from their
 schematics. Each corner's figure is the worst over its input common modes
 (0.7 and 1.4 V where the row names them) and, for the mismatch rows, over its
 20 fixed-seed samples. signoff also writes the table to
 build/signoff/sorrel_trip/spec/table.md.
 
-{TABLE}
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| offset, one sigma of 20 samples | at most 3 mV | 1.43 mV | 1.25 mV | 1.88 mV | met, extracted |
+| clock-to-valid delay at 5 mV | at most 8 ns | 1.90 ns | 2.05 ns | 1.97 ns | met, extracted |
+| trip shift under 100 mV, 20 MHz ripple | at most 2 mV | 0.28 mV | 0.20 mV | 0.36 mV | met, extracted |
+| the same, stretch | at most 0.5 mV | 0.28 mV | 0.20 mV | 0.36 mV | met (stretch), extracted |
+| output common mode, cycles 10 to 100 | at most 50 mV | 26.3 mV | 40.1 mV | 34.5 mV | met, extracted |
+| input noise, .noise estimate at 125 C | at most 300 uV | 10.7 uV | 10.7 uV | 10.9 uV | met, extracted |
+| supply power, 3.3 V, 25 MHz | at most 2 mW | 1.47 mW |  |  | met, extracted |
+| model delay against transistors | within 20 % |  |  |  | pending, not built |
+| wrong ramp decisions, typical | 0 | 0 |  |  | met, extracted |
+| wrong ramp decisions | 0 | 0 | 0 | 0 | met, extracted |
+| largest npn Vce on the ramp | at most 1.5 V | 0.92 V | 0.84 V | 1.05 V | met, extracted |
+| npn tail Vds above its saturation voltage | at least 0 mV | 188 mV | 116 mV | 256 mV | met, extracted |
+| CM loop phase margin | at least 45 deg | 73.8 deg | 72.5 deg | 75.5 deg | met, extracted |
+| *rows of the project's own* | | | | | |
+| bias loop phase margin | at least 45 deg | 61.1 deg | 63.6 deg | 62.2 deg | met, extracted |
+| largest npn Vce through power-up | at most 1.5 V | 0.87 V | 0.88 V | 0.97 V | met, extracted |
+| largest reverse Vbe of the input npn | at most 0.8 V | 0.22 V | 0.27 V | 0.12 V | met, extracted |
+| smallest gap between clock phase edges | at least 0.1 ns | 0.184 ns | 0.200 ns | 0.188 ns | met, extracted |
+| hysteresis | at most 0.2 mV | 0.06 mV | 0.06 mV | 0.04 mV | met, extracted |
+| input pair Vsd above its vdss | at least 0 mV | 251 mV | 401 mV | 78 mV | met, extracted |
 
 The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd low,
 cap and HBT slow) and fast_hot (ff, 3.6 V, 125 C, rppd high, cap and HBT
 fast). The noise row runs every corner at 125 C. The input noise follows the
 specification's definition (output noise from 10 kHz to 1 GHz over the gain
 at 10 kHz) and is an estimate from .noise, since ngspice has no periodic
-noise analysis. The rows below the line are the project's own, from the
+noise analysis. The rows after "rows of the project's own" come from the
 third design review (doc/design_review.rst). The crossing ff, -40 C, 3.6 V at
-vcm 1.4 V runs in CI from signoff/ff_cold_high_supply.toml ({FFCOLD}).
+vcm 1.4 V runs in CI from signoff/ff_cold_high_supply.toml (SIGNOFF PASS in the same run: npn Vce 1.03 V on the ramp and 1.01 V through power-up, output common mode 30.1 mV).
 
 The six crossings of the design review (ss or ff at the far ends of supply
 and temperature, with the passives at the other extreme) were run once by
-`make crossings`; every figure is in doc/crossings/ ({CROSS}). The ripple
-edge was swept by `make ripple-sweep` ({RIPPLE}), and the offset attributed
-to device groups by `make offset-attribution` ({ATTR}). What is not built
-yet is listed in signoff/pending.
+`make crossings`, and every row is met at every one of them; every figure is
+in doc/crossings/. The ripple edge was swept in 0.5 ns steps by
+`make ripple-sweep` on the worst samples of each corner (doc/runs/README.md):
+the worst position lies from 1 ns before the clock edge to the clock edge,
+0.08 mV above the bench's, and reads 0.44 mV at worst. The offset attribution
+by device group (`make offset-attribution`) is built but has not run. What is
+not met or not built yet is listed in signoff/pending.
 
-{CPU}
+CI time. The bench runs of that `.ci/run` took 285 CPU minutes by ngspice's
+own count (trip 196, powerup 40, ff_cold_high_supply 17), with the ripple
+sweep of doc/runs/ running beside it on the same 8 cores for the first half
+hour, which slows each run. In the `.ci/run` of commit 921bb75, alone on the
+machine, each trip run took 128 CPU seconds (60 runs, 128 CPU minutes),
+powerup 38.5, ramp 13.1 and delay 10.0 CPU minutes, and all of CI some 250
+CPU minutes with the fault's three powerup reruns and the crossing's
+configuration. That is near twice the 120 CPU minutes of the budget, and is
+listed in signoff/pending (ci_time). The trip runs were shortened from 112
+to 71 cycles and the ramp from 100 to 50 decisions (design note "The trip
+bench took too long on the extracted core").
 
 ## Use
 
