@@ -91,8 +91,8 @@ the worst position lies from 1 ns before the clock edge to the clock edge,
 by device group (`make offset-attribution`) is built but has not run. What is
 not met or not built yet is listed in signoff/pending.
 
-CI time. The bench runs of that `.ci/run` took 285 CPU minutes by ngspice's
-own count (trip 196, powerup 40, ff_cold_high_supply 17), with the ripple
+CI time. The bench runs of that `.ci/run` took 328 CPU minutes by ngspice's
+own count as it printed, and 79 minutes of wall time (trip 196, powerup 40, the fault's reruns and ff_cold_high_supply most of the rest), with the ripple
 sweep of doc/runs/ running beside it on the same 8 cores for the first half
 hour, which slows each run. In the `.ci/run` of commit 921bb75, alone on the
 machine, each trip run took 128 CPU seconds (60 runs, 128 CPU minutes),
