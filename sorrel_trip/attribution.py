@@ -5,7 +5,7 @@ of the schematic netlists. The trip bench then runs over the same fixed-seed sam
 of each group's offsets is its contribution; added in quadrature they should give the sigma with every
 device's mismatch on.
 
-    python3 -m sorrel_trip.attribution netlists BUILD_DIR     write the netlist copies and configurations
+    python3 -m sorrel_trip.attribution netlists BUILD_DIR     write the netlist copies (attribution/*.toml read them)
     python3 -m sorrel_trip.attribution table RUN_DIR...       sigma of each run's offsets, as a table
 """
 import argparse
@@ -13,6 +13,8 @@ import math
 import re
 import sys
 from pathlib import Path
+
+from sorrel_trip.ripple_sweep import figures
 
 CELLS = ["preamp", "clkgen", "strongarm", "srlatch"]
 KIT_DEVICES = re.compile(r"\b(sg13_hv_nmos|sg13_hv_pmos|npn13G2|rppd|cap_cmim)\b")
@@ -24,7 +26,6 @@ GROUPS = {
     "npn": {"preamp": {"XQ1", "XQ2"}},
     "latch": {"strongarm": None},
 }
-OFFSET = re.compile(r"^offset_mv = ([-+0-9.eE]+)\s*$", re.M)
 
 
 def in_group(group, cell, name):
@@ -61,10 +62,10 @@ def offsets(run_dir):
     if not logs:
         raise ValueError(f"{run_dir}: no trip runs")
     for log in logs:
-        found = OFFSET.findall(log.read_text(errors="replace"))
-        if len(found) != 1:
-            raise ValueError(f"{log}: no offset_mv")
-        values.append(float(found[0]))
+        try:
+            values.append(figures(log.read_text(errors="replace"))["offset_mv"])
+        except ValueError as error:
+            raise ValueError(f"{log}: {error}") from None
     return values
 
 
