@@ -70,25 +70,24 @@ crossings: netlist layout
 ATTRIBUTION := pair loads npn latch rest
 offset-attribution: netlist
 	python3 -m sorrel_trip.attribution netlists build/attribution
-	@for group in $(ATTRIBUTION); do \
+	@for group in $(ATTRIBUTION) all; do \
 	  signoff sim attribution/$$group.toml trip --corner tt --samples 20 --schematic -j 8 --out build/attribution/runs/$$group || exit 1; \
 	done
-	signoff sim signoff/sorrel_trip.toml trip --corner tt --samples 20 --schematic -j 8 --out build/attribution/runs/all
 	@mkdir -p doc/runs
 	{ echo "Offset sigma by device group at tt over 20 samples, schematic, written by make offset-attribution"; echo; \
-	  python3 -m sorrel_trip.attribution table $(ATTRIBUTION:%=build/attribution/runs/%) build/attribution/runs/all; } > doc/runs/offset_attribution.md
+	  python3 -m sorrel_trip.attribution table $(ATTRIBUTION:%=build/attribution/runs/%) --whole build/attribution/runs/all; } > doc/runs/offset_attribution.md
 
 # outside CI, on a signoff run's trip folders (TRIP_RUN, by default those of `make signoff`): the trip
 # bench's own decks rerun with the ripple edge moved, on the largest-offset and largest-shift samples
 # (design review R8, S1, T5): 0.5 ns steps over the 5 ns that cover every edge position at each corner,
 # and 0.1 ns steps from 2 ns before eq opens (0.6 ns after the clock edge) until the outputs are valid
-# (1.9 ns) at tt
+# (1.9 ns), at every corner
 RIPPLE_COARSE := 0,0.5,1,1.5,2,2.5,3,3.5,4,4.5
 RIPPLE_WINDOW := 3.6,3.7,3.8,3.9,4,4.1,4.2,4.3,4.4,4.5,4.6,4.7,4.8,4.9,0,0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9
 TRIP_RUN ?= build/signoff/sorrel_trip
 ripple-sweep:
 	python3 -m sorrel_trip.ripple_sweep $(TRIP_RUN) build/ripple_sweep/coarse --delays $(RIPPLE_COARSE) -j 8
-	python3 -m sorrel_trip.ripple_sweep $(TRIP_RUN) build/ripple_sweep/window --delays $(RIPPLE_WINDOW) --corners tt -j 8
+	python3 -m sorrel_trip.ripple_sweep $(TRIP_RUN) build/ripple_sweep/window --delays $(RIPPLE_WINDOW) -j 8
 	@mkdir -p doc/runs
 	cp build/ripple_sweep/coarse/ripple_sweep.csv doc/runs/ripple_sweep_coarse.csv
 	cp build/ripple_sweep/window/ripple_sweep.csv doc/runs/ripple_sweep_window.csv

@@ -24,7 +24,10 @@ sorrel_trip trip point and its shift under supply ripple
 * ripple: 100 mV pk-pk, 20 MHz, 1 ns edges, rising ripple_delay after the clock edge of decision set_a
 * (edge centre to clock 50 %) and, once inverted ripple_settle decisions before set_b, falling as late
 * after that of set_b. It is switched on, inverted and switched off 2.5 ns off its edges, where it is flat.
-.param ripple_delay=0.5n
+* Search i meets edges 5 ns apart: search 0 one ripple_delay after its clock edge, search 2 one 5 ns
+* earlier. At 4.5 ns search 2's edge comes 0.5 ns before the clock edge, where `make ripple-sweep` found
+* the largest shift on every sample it ran (doc/runs/README.md).
+.param ripple_delay=4.5n
 .param edge_delay={ripple_delay}
 .param t_on='tfirst + (ripple_on - 1) * tclk + edge_delay + 2.5n'
 .param t0a='tfirst + (set_a - 1) * tclk + edge_delay - 0.5n'

@@ -81,7 +81,8 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
        latch's window.
      - serious
      - the ripple starts with a rising edge, and after its inversion a
-       falling edge, 0.5 ns after a rising clock edge.
+       falling edge, 4.5 ns after a rising clock edge, so that one search
+       meets an edge 0.5 ns before its clock edge.
      - trip at every corner, run in CI. The ripple delay was swept once by
        `make ripple-sweep` (T5).
    * - R9
@@ -98,8 +99,8 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - serious
      - search at several ripple delays, from 2 ns before eq opens until the
        latch has decided, in both polarities.
-     - `make ripple-sweep` (T5), run in 0.5 ns steps: see T5. Listed in
-       signoff/pending (ripple_window).
+     - `make ripple-sweep` (T5), run in 0.5 ns steps over every edge
+       position and in 0.1 ns steps through the latch's window: see T5.
    * - S2
      - powerup: the common mode is read 1 ns before the clock edge, before
        ref and eq open and the latch kicks the outputs.
@@ -155,11 +156,12 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - `make ripple-sweep` reruns the trip bench's own decks from a signoff
        run with the ripple delay moved, on the largest-offset and
        largest-shift samples.
-     - run once in 0.5 ns steps at every corner (doc/runs/README.md): the
-       worst edge lies from 1 ns before the clock edge to the clock edge,
-       0.08 mV above the bench's 0.5 ns position, 0.44 mV at worst. CI does
-       not search there yet, and the 0.1 ns steps have not run: listed in
-       signoff/pending (ripple_window).
+     - run once in 0.5 ns steps and once in 0.1 ns steps from 2 ns before eq
+       opens until the outputs are valid, at every corner (doc/runs/README.md).
+       The worst edge lies from about 1.2 ns before the clock edge to the
+       clock edge, 0.08 mV above the bench's old 0.5 ns position, so the trip
+       bench in CI now puts its ripple at 4.5 ns, which met the worst shift of
+       every sample swept (0.44 mV at worst, fast_hot).
    * - T6
      - cm_powerup: the NMOS half of each ref and smp transmission gate is off
        near the cmfb level, so its PMOS channel charge lands on cmfb

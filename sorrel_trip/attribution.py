@@ -6,7 +6,7 @@ of each group's offsets is its contribution; added in quadrature they should giv
 device's mismatch on.
 
     python3 -m sorrel_trip.attribution netlists BUILD_DIR     write the netlist copies (attribution/*.toml read them)
-    python3 -m sorrel_trip.attribution table RUN_DIR...       sigma of each run's offsets, as a table
+    python3 -m sorrel_trip.attribution table RUN_DIR... --whole RUN_DIR    sigma of each run's offsets, as a table
 """
 import argparse
 import math
@@ -17,6 +17,7 @@ from pathlib import Path
 from sorrel_trip.ripple_sweep import figures
 
 CELLS = ["preamp", "clkgen", "strongarm", "srlatch"]
+VOID = re.compile(r"^(?:Error:|doAnalyses:)(.*)$", re.M)
 KIT_DEVICES = re.compile(r"\b(sg13_hv_nmos|sg13_hv_pmos|npn13G2|rppd|cap_cmim)\b")
 
 # group: cell and instance names; "rest" is every kit device that no other group names
@@ -56,17 +57,27 @@ def write_netlists(source, build):
 
 
 def offsets(run_dir):
-    """Each sample's offset from the trip bench's own output; a run without one is an error."""
-    values = []
+    """Each sample's offset from the trip bench's own output, and the runs that the bench or ngspice voided.
+
+    A void run printed an error and no figures; a run that printed neither is an error, and so is a folder
+    in which every run is void.
+    """
+    values, voids = {}, {}
     logs = sorted(Path(run_dir).glob("spec/trip/*_sample_*/run.log"))
     if not logs:
         raise ValueError(f"{run_dir}: no trip runs")
     for log in logs:
+        text = log.read_text(errors="replace")
         try:
-            values.append(figures(log.read_text(errors="replace"))["offset_mv"])
+            values[log.parent.name] = figures(text)["offset_mv"]
         except ValueError as error:
-            raise ValueError(f"{log}: {error}") from None
-    return values
+            reason = VOID.search(text)
+            if not reason:
+                raise ValueError(f"{log}: {error}") from None
+            voids[log.parent.name] = reason.group(1).strip()
+    if not values:
+        raise ValueError(f"{run_dir}: every run is void")
+    return values, voids
 
 
 def sigma(values):
@@ -83,16 +94,30 @@ def main(argv):
     netlists.add_argument("build", type=Path)
     netlists.add_argument("--source", type=Path, default=Path("build/xschem"))
     table = commands.add_parser("table")
-    table.add_argument("runs", nargs="+", type=Path)
+    table.add_argument("runs", nargs="+", type=Path, help="one run a device group")
+    table.add_argument("--whole", type=Path, required=True, help="the run with every device's mismatch on")
     args = parser.parse_args(argv)
     if args.command == "netlists":
         write_netlists(args.source, args.build)
         return 0
-    print("| group | samples | sigma (mV) |")
-    print("|---|---|---|")
-    for run in args.runs:
-        values = offsets(run)
-        print(f"| {run.name} | {len(values)} | {sigma(values):.3f} |")
+    print("| group | samples | void | sigma (mV) |")
+    print("|---|---|---|---|")
+    void_lines = []
+    squares = 0.0
+    for run in [*args.runs, args.whole]:
+        values, voids = offsets(run)
+        spread = sigma(list(values.values()))
+        if run == args.whole:
+            print(f"| groups in quadrature | | | {math.sqrt(squares):.3f} |")
+        else:
+            squares += spread ** 2
+        print(f"| {run.name} | {len(values)} | {len(voids)} | {spread:.3f} |")
+        void_lines += [f"- {run.name} {sample}: {reason}" for sample, reason in sorted(voids.items())]
+    if void_lines:
+        print()
+        print("Void runs, left out of their group's sigma:")
+        print()
+        print("\n".join(void_lines))
     return 0
 
 

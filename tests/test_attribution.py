@@ -47,18 +47,49 @@ def write_run(folder, values):
 
 def test_sigma_of_known_offsets(tmp_path):
     write_run(tmp_path, [1.0, -1.0, 3.0, -3.0])
-    values = attribution.offsets(tmp_path)
-    assert sorted(values) == [-3.0, -1.0, 1.0, 3.0]
+    values, voids = attribution.offsets(tmp_path)
+    assert sorted(values.values()) == [-3.0, -1.0, 1.0, 3.0]
+    assert not voids
     # sample sigma: sqrt((1 + 1 + 9 + 9) / 3)
-    assert attribution.sigma(values) == pytest.approx(math.sqrt(20 / 3))
+    assert attribution.sigma(list(values.values())) == pytest.approx(math.sqrt(20 / 3))
 
 
-def test_a_run_without_an_offset_fails(tmp_path):
+def test_a_void_run_is_counted_and_left_out(tmp_path):
+    write_run(tmp_path, [1.0, 2.0, 4.0])
+    log = tmp_path / "spec" / "trip" / "tt_sample_2" / "run.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-06\nError: cycle 26: lat did not rise\n")
+    values, voids = attribution.offsets(tmp_path)
+    assert values == {"tt_sample_1": 1.0, "tt_sample_3": 4.0}
+    assert list(voids) == ["tt_sample_2"] and "Timestep too small" in voids["tt_sample_2"]
+
+
+def test_a_run_with_neither_offset_nor_error_fails(tmp_path):
     write_run(tmp_path, [1.0, 2.0])
     log = tmp_path / "spec" / "trip" / "tt_sample_2" / "run.log"
-    log.write_text("Error: the offset search ended at the edge of its range\n")
+    log.write_text("offset_mv = 1.0x\nshift_mv = 0.1\n")
     with pytest.raises(ValueError):
         attribution.offsets(tmp_path)
+    log.write_text("")
+    with pytest.raises(ValueError):
+        attribution.offsets(tmp_path)
+
+
+def test_every_run_void_fails(tmp_path):
+    write_run(tmp_path, [1.0])
+    (tmp_path / "spec" / "trip" / "tt_sample_1" / "run.log").write_text("Error: the offset search ended at the edge of its range\n")
+    with pytest.raises(ValueError):
+        attribution.offsets(tmp_path)
+
+
+def test_table_adds_the_groups_in_quadrature(tmp_path, capsys):
+    # sigmas 3 and 4 give 5 in quadrature, whatever order the groups come in
+    for name, values in [("small", [3.0, -3.0]), ("large", [4.0, -4.0]), ("all", [5.0, -5.0])]:
+        write_run(tmp_path / name, [value / math.sqrt(2) for value in values])
+    for order in (["small", "large"], ["large", "small"]):
+        assert attribution.main(["table", *[str(tmp_path / name) for name in order], "--whole", str(tmp_path / "all")]) == 0
+        lines = capsys.readouterr().out.splitlines()
+        assert "| groups in quadrature | | | 5.000 |" in lines
+        assert lines[-1] == "| all | 2 | 0 | 5.000 |"
 
 
 def test_a_missing_run_fails(tmp_path):

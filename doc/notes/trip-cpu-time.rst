@@ -35,3 +35,25 @@ Attempts on sample 1 at tt, each against offset 1.23 mV and shift 0.11 mV:
 
 The ramp bench went from 100 decisions to 50 (0.82 mV apart, 26 of them beyond
 10 mV) for the same reason.
+
+4. reltol 3e-4 (all configurations). On trip samples 1 and 2 at tt, with the
+   other runs of the machine beside them: offsets 0.15 and 1.65 mV at 1e-4,
+   3e-4 and 3e-5, and 0.13 and 1.63 mV at 1e-3; 76 s at 3e-4 against 107 to
+   130 s at 1e-4, 158 s at 3e-5 and 51 s at 1e-3. The ripple searches differ
+   by up to two 40 uV steps in single searches between any two tolerances,
+   3e-5 against 1e-4 included. The powerup run at tt took 345 s against 664 s,
+   with the common-mode error 26.3 mV at both. The 60 trip runs of
+   `signoff sim ... trip` (eight at a time) then took 80 CPU minutes, with
+   offset sigmas 1.43, 1.24 and 1.88 mV against 1.43, 1.25 and 1.88 mV in
+   the clean-clone `.ci/run` of commit 761c62f at 1e-4. Kept. The maximum
+   step of 2 ns in place of 1 ns saved nothing again (106 against 107 s).
+
+The schematic preamp does not take reltol 3e-4. In the first offset
+attribution run at 3e-4 (schematic, tt, the pair group's mismatch alone), 5
+of 20 trip runs stopped on a timestep too small in the output-clamp npn
+(xqo2), and 2 more voided on a cycle in which dp and dn both stopped near
+1.56 V, a balance that the looser tolerance let the symmetric latch hold.
+At 1e-4 the four of them that were rerun (samples 1, 10, 15 and 17) gave
+figures. The attribution configurations therefore stay at 1e-4, and
+attribution/all.toml runs every device's mismatch at the same tolerance on
+the same schematic netlists. The extracted preamp in CI runs at 3e-4.

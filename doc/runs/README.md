@@ -28,10 +28,39 @@ it stood 0.08 mV (two search steps) above the shift at the bench's 0.5 ns:
 | fast_hot 12 | 0.36 | 0.44 | 0, 3.5, 4, 4.5 |
 | fast_hot 13 | 0.28 | 0.36 | 0, 3.5, 4, 4.5 |
 
-The worst, 0.44 mV, is within the 2 mV limit and the 0.5 mV stretch. Since it
-differs from the bench's position by more than the search's 40 uV, CI must
-search there too; that is not built yet and is listed in signoff/pending
-(ripple_window).
+The worst, 0.44 mV, is within the 2 mV limit and the 0.5 mV stretch. It
+differed from the bench's position then (0.5 ns) by more than the search's
+40 uV, so the trip bench now puts its ripple at 4.5 ns, where search 2 meets
+an edge 0.5 ns before its clock edge. That position gave the worst shift on
+every one of the six samples above.
 
-The 0.1 ns steps through the latch window (the second half of the target)
-have not been run; they are listed in signoff/pending (ripple_window).
+ripple_sweep_window.csv was written by the second half of
+`make ripple-sweep`, with the ripple delay from 3.6 to 4.9 ns and from 0 to
+1.9 ns in 0.1 ns steps. Search 2 then meets an edge from 1.4 ns before its
+clock edge (2 ns before eq opens) to 0.1 ns before it, and search 0 one from
+the clock edge to 1.9 ns after it, when the outputs are valid. Its decks are
+the trip runs of `signoff sim signoff/sorrel_trip.toml trip` at the three
+corners on commit 04ea5bc with reltol 3e-4 and the ripple at 4.5 ns, as
+committed next. The script picked the largest-offset and the largest-shift
+sample of that run at each corner: tt 1 and 13, slow_cold 1 and 9, fast_hot 2
+and 13.
+
+Of the 204 runs, 202 gave figures. fast_hot sample 2 at 0.3 ns and at 1.9 ns
+stopped on numerical failures at reltol 3e-4 (a NaN in the npn's
+self-heating, then a singular matrix at 0.3 ns, and a timestep too small in
+the output-clamp npn at 1.9 ns). Rerun from the same decks at reltol 1e-4,
+they gave 0.36 and 0.28 mV, which the CSV does not hold.
+
+| Corner, sample | offset (mV) | shift at 4.5 ns (mV) | worst shift (mV) | ripple delays at the worst (ns) | least shift (mV) |
+|---|---|---|---|---|---|
+| tt 1 | 0.15 | 0.36 | 0.36 | 3.8 to 4.9 and 0 | 0.12 |
+| tt 13 | 3.69 | 0.28 | 0.28 | 3.6 to 4.9, 0 and 0.1 | 0.12 |
+| slow_cold 1 | -0.35 | 0.28 | 0.28 | 3.6 to 4.9 and 0 to 0.2 | 0.04 |
+| slow_cold 9 | 2.87 | 0.20 | 0.20 | 3.6 to 4.9 and 0 to 0.5 | 0.12 |
+| fast_hot 2 | 2.89 | 0.44 | 0.44 | 3.9 to 4.7 | 0.20 |
+| fast_hot 13 | 5.57 | 0.36 | 0.36 | 3.6 to 4.9, 0 and 0.1 | 0.20 |
+
+The worst edge therefore lies from about 1.2 ns before a rising clock edge to
+the clock edge, and the bench's 4.5 ns sits inside that span on every sample,
+with no position in 0.1 ns steps above it by even one search step. The
+worst shift over the window is 0.44 mV, at fast_hot.
