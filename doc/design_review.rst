@@ -263,8 +263,10 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - moderate
      - `make offset-attribution` runs the trip bench with one device group's
        mismatch at a time, on the schematic at tt over the 20 samples.
-     - built and tested, not run yet: listed in signoff/pending
-       (offset_attribution).
+     - run once at tt over 20 seeds (doc/runs/offset_attribution.md, design
+       note "Offset above the hand sum: the latch's share"): pair 1.18,
+       loads 0.51, npn 0.52, latch 0.77, the rest 0.04 mV, 1.59 mV in
+       quadrature against 1.59 mV with every device's mismatch on.
    * - T18
      - npn Vce is tracked only on the ramp.
      - moderate

@@ -1,9 +1,10 @@
 """Input offset by device group (design review T17).
 
 Each group keeps its mismatch and every other device has it switched off (the kit's mm_ok=0), in copies
-of the schematic netlists. The trip bench then runs over the same fixed-seed samples at tt, and the sigma
-of each group's offsets is its contribution; added in quadrature they should give the sigma with every
-device's mismatch on.
+of the schematic netlists. The trip bench then runs over the same seeds at tt, and the sigma of each
+group's offsets is its contribution; added in quadrature they should give the sigma with every device's
+mismatch on. The kit draws for a seed in instance order, so a sample's draws differ from group to group
+and only the sigmas compare.
 
     python3 -m sorrel_trip.attribution netlists BUILD_DIR     write the netlist copies (attribution/*.toml read them)
     python3 -m sorrel_trip.attribution table RUN_DIR... --whole RUN_DIR    sigma of each run's offsets, as a table
@@ -17,7 +18,8 @@ from pathlib import Path
 from sorrel_trip.ripple_sweep import figures
 
 CELLS = ["preamp", "clkgen", "strongarm", "srlatch"]
-VOID = re.compile(r"^(?:Error:|doAnalyses:)(.*)$", re.M)
+# ngspice prints "doAnalyses: pause requested" at every stop of the bench's search, which is no reason
+VOID = re.compile(r"^(?:doAnalyses:(?! pause requested)|Error:)(.*)$", re.M)
 KIT_DEVICES = re.compile(r"\b(sg13_hv_nmos|sg13_hv_pmos|npn13G2|rppd|cap_cmim)\b")
 
 # group: cell and instance names; "rest" is every kit device that no other group names

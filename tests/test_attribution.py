@@ -57,7 +57,8 @@ def test_sigma_of_known_offsets(tmp_path):
 def test_a_void_run_is_counted_and_left_out(tmp_path):
     write_run(tmp_path, [1.0, 2.0, 4.0])
     log = tmp_path / "spec" / "trip" / "tt_sample_2" / "run.log"
-    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-06\nError: cycle 26: lat did not rise\n")
+    log.write_text("doAnalyses: pause requested\ndoAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+                   "Error: cycle 26: lat did not rise\n")
     values, voids = attribution.offsets(tmp_path)
     assert values == {"tt_sample_1": 1.0, "tt_sample_3": 4.0}
     assert list(voids) == ["tt_sample_2"] and "Timestep too small" in voids["tt_sample_2"]
