@@ -51,7 +51,9 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
      - serious
      - one transient a run, with a successive-approximation search in the
        bench and the ripple phases interleaved.
-     - the CPU time of each bench run, printed by .ci/run.
+     - the CPU time of each bench run, printed by .ci/run: 137 CPU minutes
+       in all and 77 for the 60 trip runs (71 cycles each, reltol 3e-4) in
+       the clean-clone `.ci/run` of commit 79d203e.
    * - R5
      - cmloop and noise: below the inductor's resonance with C1 the coupling
        inverts and the phase margin reads near 0 deg.

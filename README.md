@@ -42,7 +42,8 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 ## Results
 
 Every figure below was made by `signoff run signoff/sorrel_trip.toml` in
-the clean-clone `.ci/run` of commit 761c62f (8 cores, an empty HOME), which ended SIGNOFF OPEN with every row met but model_delay. The preamp is simulated from its drawn layout, extracted with
+the clean-clone `.ci/run` of commit 79d203e (8 cores, an empty HOME), which ended SIGNOFF OPEN with
+every row met but model_delay. The preamp is simulated from its drawn layout, extracted with
 capacitance (marked extracted); clkgen, strongarm and srlatch from their
 schematics. Each corner's figure is the worst over its input common modes
 (0.7 and 1.4 V where the row names them) and, for the mismatch rows, over its
@@ -51,11 +52,11 @@ build/signoff/sorrel_trip/spec/table.md.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| offset, one sigma of 20 samples | at most 3 mV | 1.43 mV | 1.25 mV | 1.88 mV | met, extracted |
+| offset, one sigma of 20 samples | at most 3 mV | 1.43 mV | 1.24 mV | 1.88 mV | met, extracted |
 | clock-to-valid delay at 5 mV | at most 8 ns | 1.90 ns | 2.05 ns | 1.97 ns | met, extracted |
-| trip shift under 100 mV, 20 MHz ripple | at most 2 mV | 0.28 mV | 0.20 mV | 0.36 mV | met, extracted |
-| the same, stretch | at most 0.5 mV | 0.28 mV | 0.20 mV | 0.36 mV | met (stretch), extracted |
-| output common mode, cycles 10 to 100 | at most 50 mV | 26.3 mV | 40.1 mV | 34.5 mV | met, extracted |
+| trip shift under 100 mV, 20 MHz ripple | at most 2 mV | 0.36 mV | 0.28 mV | 0.44 mV | met, extracted |
+| the same, stretch | at most 0.5 mV | 0.36 mV | 0.28 mV | 0.44 mV | met (stretch), extracted |
+| output common mode, cycles 10 to 100 | at most 50 mV | 26.3 mV | 40.0 mV | 35.2 mV | met, extracted |
 | input noise, .noise estimate at 125 C | at most 300 uV | 10.7 uV | 10.7 uV | 10.9 uV | met, extracted |
 | supply power, 3.3 V, 25 MHz | at most 2 mW | 1.47 mW |  |  | met, extracted |
 | model delay against transistors | within 20 % |  |  |  | pending, not built |
@@ -68,7 +69,7 @@ build/signoff/sorrel_trip/spec/table.md.
 | bias loop phase margin | at least 45 deg | 61.1 deg | 63.6 deg | 62.2 deg | met, extracted |
 | largest npn Vce through power-up | at most 1.5 V | 0.87 V | 0.88 V | 0.97 V | met, extracted |
 | largest reverse Vbe of the input npn | at most 0.8 V | 0.22 V | 0.27 V | 0.12 V | met, extracted |
-| smallest gap between clock phase edges | at least 0.1 ns | 0.184 ns | 0.200 ns | 0.188 ns | met, extracted |
+| smallest gap between clock phase edges | at least 0.1 ns | 0.185 ns | 0.201 ns | 0.189 ns | met, extracted |
 | hysteresis | at most 0.2 mV | 0.06 mV | 0.06 mV | 0.04 mV | met, extracted |
 | input pair Vsd above its vdss | at least 0 mV | 251 mV | 401 mV | 78 mV | met, extracted |
 
@@ -79,29 +80,35 @@ specification's definition (output noise from 10 kHz to 1 GHz over the gain
 at 10 kHz) and is an estimate from .noise, since ngspice has no periodic
 noise analysis. The rows after "rows of the project's own" come from the
 third design review (doc/design_review.rst). The crossing ff, -40 C, 3.6 V at
-vcm 1.4 V runs in CI from signoff/ff_cold_high_supply.toml (SIGNOFF PASS in the same run: npn Vce 1.03 V on the ramp and 1.01 V through power-up, output common mode 30.1 mV).
+vcm 1.4 V runs in CI from signoff/ff_cold_high_supply.toml (SIGNOFF PASS in the same run: npn Vce 1.03 V on the ramp and 1.01 V through power-up, output
+common mode 29.8 mV).
 
 The six crossings of the design review (ss or ff at the far ends of supply
 and temperature, with the passives at the other extreme) were run once by
 `make crossings`, and every row is met at every one of them; every figure is
-in doc/crossings/. The ripple edge was swept in 0.5 ns steps by
-`make ripple-sweep` on the worst samples of each corner (doc/runs/README.md):
-the worst position lies from 1 ns before the clock edge to the clock edge,
-0.08 mV above the bench's, and reads 0.44 mV at worst. The offset attribution
-by device group (`make offset-attribution`) is built but has not run. What is
-not met or not built yet is listed in signoff/pending.
+in doc/crossings/. The ripple edge was swept by `make ripple-sweep` on the
+largest-offset and largest-shift samples of each corner, in 0.5 ns steps over
+every edge position and in 0.1 ns steps through the latch's window
+(doc/runs/README.md). The worst edge lies from about 1.2 ns before a rising
+clock edge to the clock edge, so the trip bench puts its ripple at 4.5 ns,
+which meets it, and its worst shift in the sweeps is the bench's own 0.44 mV
+at fast_hot. `make offset-attribution` put the offset sigma at tt on the
+schematic at 1.18 mV for the input pair, 0.51 mV for the loads, 0.52 mV for
+the npn pair, 0.77 mV for the strongArm and 0.04 mV for the rest, 1.59 mV in
+quadrature against 1.59 mV with every device's mismatch on
+(doc/runs/offset_attribution.md). What is not met or not built yet is listed
+in signoff/pending.
 
-CI time. The bench runs of that `.ci/run` took 328 CPU minutes by ngspice's
-own count as it printed, and 79 minutes of wall time (trip 196, powerup 40, the fault's reruns and ff_cold_high_supply most of the rest), with the ripple
-sweep of doc/runs/ running beside it on the same 8 cores for the first half
-hour, which slows each run. In the `.ci/run` of commit 921bb75, alone on the
-machine, each trip run took 128 CPU seconds (60 runs, 128 CPU minutes),
-powerup 38.5, ramp 13.1 and delay 10.0 CPU minutes, and all of CI some 250
-CPU minutes with the fault's three powerup reruns and the crossing's
-configuration. That is near twice the 120 CPU minutes of the budget, and is
-listed in signoff/pending (ci_time). The trip runs were shortened from 112
-to 71 cycles and the ramp from 100 to 50 decisions (design note "The trip
-bench took too long on the extracted core").
+CI time. The bench runs of that `.ci/run` took 137 CPU minutes by ngspice's
+own count as it printed (trip 77, powerup 26 in four runs with the
+crossing's, the fault's three powerup reruns 18, ramp 8, delay 6, the rest 2),
+alone on the machine, and the whole `.ci/run` 34.5 minutes of wall time on 8
+cores. It has not been run on 2 cores. That is some 15 % above the budget of
+about 120 CPU minutes and 30 minutes, and is listed in signoff/pending
+(ci_time). The trip runs are 71 cycles long, and every configuration
+in signoff/ runs at reltol 3e-4, which cut the trip and powerup runs by 40 to
+50 % against 1e-4 with the same offsets (design note "The trip bench took too
+long on the extracted core").
 
 ## Use
 
