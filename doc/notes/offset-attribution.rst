@@ -28,14 +28,15 @@ group (the kit draws for a seed in instance order, and the devices without
 mismatch change that order), so the offsets of one sample do not add across
 the groups. Only the sigmas compare.
 
-Cause. The strongArm is the gap: about four times its hand figure. The hand
-sum referred it through the preamp's settled gain, while the latch fires
-about 0.5 ns after eq releases the outputs, when the second stage has built
-only part of that gain. The loads and the npn pair come out near twice their
-hand figures, which is within the statistical error of 19 samples for the
-npn but not clearly so for the loads. The preamp's gain at the moment lat
-rises was not measured separately here; the model's parameter runs (the
-preamp's gain and pole and the strongArm's own offset) will give it.
+Cause. The strongArm is the gap: about four times its hand figure. The likely
+reason is that a latch referred through the preamp's settled gain comes out
+too small, since the latch fires about 0.5 ns after eq releases the outputs,
+when the second stage has built only part of that gain. The loads and the npn
+pair also come out near twice their hand figures (1.9 and 1.7 times), beyond
+the statistical error, and this note does not explain those two. The
+preamp's gain at the moment lat rises was not measured here. The model's
+parameter runs (the preamp's gain and pole, and the strongArm alone) will
+give it.
 
 Fix. None is needed for the limit: 1.43 mV against 3 mV on the extracted core
 in CI. Should the margin ever be needed, the first lever is the strongArm's

@@ -52,8 +52,10 @@ The schematic preamp does not take reltol 3e-4. In the first offset
 attribution run at 3e-4 (schematic, tt, the pair group's mismatch alone), 5
 of 20 trip runs stopped on a timestep too small in the output-clamp npn
 (xqo2), and 2 more voided on a cycle in which dp and dn both stopped near
-1.56 V, a balance that the looser tolerance let the symmetric latch hold.
-At 1e-4 the four of them that were rerun (samples 1, 10, 15 and 17) gave
-figures. The attribution configurations therefore stay at 1e-4, and
-attribution/all.toml runs every device's mismatch at the same tolerance on
-the same schematic netlists. The extracted preamp in CI runs at 3e-4.
+1.56 V, with the strongArm's own mismatch off. At 1e-4 the four of them that
+were rerun (samples 1, 10, 15 and 17) gave figures. The attribution
+configurations therefore stay at 1e-4, and attribution/all.toml runs every
+device's mismatch at the same tolerance on the same schematic netlists. At
+1e-4, 7 of the 120 attribution runs still stopped in xqo2 (design note
+"Offset above the hand sum: the latch's share"). The extracted preamp in CI
+runs at 3e-4.
