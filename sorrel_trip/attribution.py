@@ -105,16 +105,17 @@ def main(argv):
     print("| group | samples | void | sigma (mV) |")
     print("|---|---|---|---|")
     void_lines = []
-    squares = 0.0
-    for run in [*args.runs, args.whole]:
+
+    def row(run):
         values, voids = offsets(run)
         spread = sigma(list(values.values()))
-        if run == args.whole:
-            print(f"| groups in quadrature | | | {math.sqrt(squares):.3f} |")
-        else:
-            squares += spread ** 2
         print(f"| {run.name} | {len(values)} | {len(voids)} | {spread:.3f} |")
-        void_lines += [f"- {run.name} {sample}: {reason}" for sample, reason in sorted(voids.items())]
+        void_lines.extend(f"- {run.name} {sample}: {reason}" for sample, reason in sorted(voids.items()))
+        return spread
+
+    squares = sum(row(run) ** 2 for run in args.runs)
+    print(f"| groups in quadrature | | | {math.sqrt(squares):.3f} |")
+    row(args.whole)
     if void_lines:
         print()
         print("Void runs, left out of their group's sigma:")
