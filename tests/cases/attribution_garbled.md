@@ -1,0 +1,3 @@
+| group | samples | void | sigma (mV) |
+|---|---|---|---|
+| pair | 19 | 1 | 1.17o |
