@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png test pytest signoff crossings offset-attribution ripple-sweep clean
+.PHONY: all netlist layout layout-png test pytest signoff crossings offset-attribution ripple-sweep powerup-record plots model-records clean
 
 all: netlist layout
 	signoff sim signoff/sorrel_trip.toml ramp --corner tt
@@ -91,6 +91,30 @@ ripple-sweep:
 	@mkdir -p doc/runs
 	cp build/ripple_sweep/coarse/ripple_sweep.csv doc/runs/ripple_sweep_coarse.csv
 	cp build/ripple_sweep/window/ripple_sweep.csv doc/runs/ripple_sweep_window.csv
+
+# outside CI, on a signoff run folder (POWERUP_RUN, by default that of `make signoff`): the tt power-up deck
+# rerun with each start's output common mode minus vset written 1 ns before every rising clock edge
+POWERUP_RUN ?= build/signoff/sorrel_trip
+powerup-record:
+	python3 -m sorrel_trip.plots powerup-record $(POWERUP_RUN) build/plots/powerup_record doc/runs/powerup_cm_tt.csv
+
+# outside CI: the datasheet's plots from doc/runs
+MATPLOTLIB_PIN := matplotlib==3.11.2
+plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || { echo "plots: matplotlib is missing, install it with python3 -m pip install $(MATPLOTLIB_PIN)"; exit 1; }
+	python3 -m sorrel_trip.plots doc
+
+# outside CI: the model bench at every corner, the model's delay from 0.1 to 100 mV beside each corner's
+# transistor point at 5 mV and its delay deck rerun at 1 and 20 mV, and 1000 offset draws from the
+# attribution's groups
+MODEL_CORNERS := tt slow_cold fast_hot
+model-records: netlist layout
+	signoff sim signoff/sorrel_trip.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/model_records
+	python3 -m sorrel_trip.delay_points build/model_records build/model_records/points --overdrives 1,20 -j 3 > build/model_records/points.csv
+	@mkdir -p doc/runs
+	python3 -m sorrel_trip.model delay-curve $(MODEL_CORNERS:%=build/model_records/spec/model/%/parameters.json) > build/model_records/curve.csv
+	{ cat build/model_records/curve.csv; tail -n +2 build/model_records/points.csv; } > doc/runs/delay_vs_overdrive.csv
+	python3 -m sorrel_trip.model offset-draws doc/runs/offset_attribution.md --draws 1000 --seed 1 > doc/runs/offset_distribution.txt
 
 clean:
 	rm -rf build

@@ -281,6 +281,8 @@ def main(argv):
             print(f"{corner},{overdrive:g},{delay:.4f},{view}")
     else:
         result = offset_distribution(read_attribution(args.attribution), args.draws, args.seed)
+        print(f"Offset over {args.draws} draws (seed {args.seed}) of the device groups in {args.attribution}, "
+              "written by python3 -m sorrel_trip.model offset-draws")
         for name, value in result.items():
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

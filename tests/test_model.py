@@ -275,3 +275,33 @@ def test_one_figure_means_exactly_one():
         extract.one_figure("tcv_ns = 1\ntcv_ns = 2\n", "tcv_ns")
     with pytest.raises(extract.ExtractionError):
         extract.one_figure("tcv_ns = nan\n", "tcv_ns")
+
+
+# records outside CI
+
+def test_delay_deck_takes_another_overdrive():
+    from sorrel_trip import delay_points
+    deck = (ROOT / "benches" / "delay.sp").read_text()
+    moved = delay_points.with_overdrive(deck, 20)
+    assert "let x = trip + 20m\n" in moved and "let x = trip - 20m\n" in moved
+    assert "trip + 5m" not in moved and "trip - 5m" not in moved
+    with pytest.raises(ValueError):
+        delay_points.with_overdrive(moved, 1)
+
+
+def test_delay_point_needs_one_tcv():
+    from sorrel_trip import delay_points
+    assert delay_points.tcv_ns("trip_mv = 0.9\ntcv_ns = 1.9033000000e+00\n") == pytest.approx(1.9033)
+    for text in ("trip_mv = 0.9\n", "tcv_ns = 1\ntcv_ns = 2\n"):
+        with pytest.raises(ValueError):
+            delay_points.tcv_ns(text)
+
+
+def test_delay_curve_rows(tmp_path):
+    import json
+    p = parameters()
+    p["transistor_delay_ns"] = 2.0
+    (tmp_path / "tt.json").write_text(json.dumps(p))
+    rows = model.delay_curve([tmp_path / "tt.json"])
+    assert [row[1] for row in rows if row[3] == "model"] == model.OVERDRIVES_MV
+    assert ("tt", 5.0, 2.0, "extracted") in rows
