@@ -6,17 +6,17 @@ sorrel_trip model parameters: clock generator delays, and preamp output at lat a
 .csparam tfirst_c=tfirst tclk_c=tclk vdd_c=vdd settle_c=settle step_c=step tstop_c=tstop
 
 * quiet cycle settle + 2k - 1, then in cycle settle + 2k a 100 mV supply pulse with 1 ns edges, its rising
-* edge centred at offset k from the clock edge and 8 ns long, so that it covers lat in every case
+* edge centred at offset k from the clock edge and its top 12 ns long, so that it has not begun to fall at lat
 .param off1=-8n off2=-4n off3=-2n off4=-1n off5=-0.5n off6=0 off7=0.5n
 .csparam off1_c=off1 off2_c=off2 off3_c=off3 off4_c=off4 off5_c=off5 off6_c=off6 off7_c=off7
 vramp vramp 0 pwl(0 0 100n {vdd})
-vstep1 vs1 vramp pulse(0 {step} {tfirst + (settle + 1) * tclk + off1 - 0.5n} 1n 1n 8n 1)
-vstep2 vs2 vs1 pulse(0 {step} {tfirst + (settle + 3) * tclk + off2 - 0.5n} 1n 1n 8n 1)
-vstep3 vs3 vs2 pulse(0 {step} {tfirst + (settle + 5) * tclk + off3 - 0.5n} 1n 1n 8n 1)
-vstep4 vs4 vs3 pulse(0 {step} {tfirst + (settle + 7) * tclk + off4 - 0.5n} 1n 1n 8n 1)
-vstep5 vs5 vs4 pulse(0 {step} {tfirst + (settle + 9) * tclk + off5 - 0.5n} 1n 1n 8n 1)
-vstep6 vs6 vs5 pulse(0 {step} {tfirst + (settle + 11) * tclk + off6 - 0.5n} 1n 1n 8n 1)
-vstep7 vdd vs6 pulse(0 {step} {tfirst + (settle + 13) * tclk + off7 - 0.5n} 1n 1n 8n 1)
+vstep1 vs1 vramp pulse(0 {step} {tfirst + (settle + 1) * tclk + off1 - 0.5n} 1n 1n 12n 1)
+vstep2 vs2 vs1 pulse(0 {step} {tfirst + (settle + 3) * tclk + off2 - 0.5n} 1n 1n 12n 1)
+vstep3 vs3 vs2 pulse(0 {step} {tfirst + (settle + 5) * tclk + off3 - 0.5n} 1n 1n 12n 1)
+vstep4 vs4 vs3 pulse(0 {step} {tfirst + (settle + 7) * tclk + off4 - 0.5n} 1n 1n 12n 1)
+vstep5 vs5 vs4 pulse(0 {step} {tfirst + (settle + 9) * tclk + off5 - 0.5n} 1n 1n 12n 1)
+vstep6 vs6 vs5 pulse(0 {step} {tfirst + (settle + 11) * tclk + off6 - 0.5n} 1n 1n 12n 1)
+vstep7 vdd vs6 pulse(0 {step} {tfirst + (settle + 13) * tclk + off7 - 0.5n} 1n 1n 12n 1)
 iib vdd ibias 10u
 vclk clksrc 0 pulse(0 {vdd} {tfirst - 0.1n} 0.2n 0.2n {tclk / 2 - 0.2n} {tclk})
 rclk clksrc clk 50

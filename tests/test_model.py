@@ -1,6 +1,8 @@
 """The behavioural model's equations and the extraction of its parameters from block runs."""
 import math
 import random
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -305,3 +307,124 @@ def test_delay_curve_rows(tmp_path):
     rows = model.delay_curve([tmp_path / "tt.json"])
     assert [row[1] for row in rows if row[3] == "model"] == model.OVERDRIVES_MV
     assert ("tt", 5.0, 2.0, "extracted") in rows
+
+
+# the model bench's decks on behavioural stand-ins
+
+def model_deck(tmp_path, name, include, instance=None, settings=""):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    title, rest = text.split("\n", 1)
+    text = f"{title}\n.include {include}\n{rest}"
+    if instance:
+        text, count = re.subn(rf"^({instance} .*)$", rf"\1 {settings}", text, flags=re.M)
+        assert count == 1
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("t0, tau", [(0.1, 0.05), (0.2, 0.02)])
+def test_latch_deck_measures_a_known_regeneration(tmp_path, t0, tau):
+    log = model_deck(tmp_path, "model_latch", CASES / "latch_standin.spice", "xlatch", f"t0={t0} tau={tau}")
+    assert "latch runs complete" in log
+    points = extract.latch_points(log)
+    assert len(points) == 10
+    fitted_tau, fixed = extract.regeneration(points, 1.65)
+    assert fitted_tau == pytest.approx(tau, rel=0.05)
+    assert fixed == pytest.approx(t0 + 2e3 * 10e-15 * math.log(2) * 1e9, abs=0.01)
+    for point in points:
+        assert point["sr_ns"] == pytest.approx(0.2 * math.log(2), abs=0.01)
+
+
+def test_latch_deck_reports_a_decision_of_the_wrong_sign(tmp_path):
+    log = model_deck(tmp_path, "model_latch", CASES / "latch_standin.spice", "xlatch", "swap=1")
+    assert "latch runs complete" not in log
+    assert "no decision of the right sign" in log
+
+
+def clock_deck(tmp_path, **params):
+    text = (ROOT / "benches" / "model_clock.sp").read_text()
+    text = text.replace(".include ../spice/sorrel_trip.spice", f".include {CASES / 'comparator_standin.spice'}")
+    settings = " ".join(f"{key}={value}" for key, value in params.items())
+    text, count = re.subn(r"^(xdut .* sorrel_trip)$", rf"\1 {settings}", text, flags=re.M)
+    assert count == 1
+    (tmp_path / "model_clock.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "model_clock.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    return result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("gap, coupling", [(0.5, 0.2), (0.3, -0.1)])
+def test_clock_deck_measures_known_delays_and_coupling(tmp_path, gap, coupling):
+    log = clock_deck(tmp_path, lat_gap=f"{gap}n", pre_coupling=coupling)
+    assert "clock runs complete" in log
+    quiet, steps = extract.clock_cycles(log)
+    assert len(quiet) == 8 and len(steps) == 7
+    for _, values in quiet:
+        assert values["lat_ns"] == pytest.approx(0.925, abs=0.01)
+        assert values["eq_ns"] == pytest.approx(0.925 - gap, abs=0.01)
+        assert values["lat_rise_ns"] == pytest.approx(0.04, abs=0.005)
+        assert values["pre_at_lat_mv"] == pytest.approx(100, abs=0.5)
+    found = extract.supply_coupling(quiet, steps, 0.1)
+    assert [t for t, _ in found] == pytest.approx([-8.925, -4.925, -2.925, -1.925, -1.425, -0.925, -0.425], abs=0.01)
+    for t, value in found:
+        # the last step's 1 ns edge, centred 0.425 ns before lat, has not finished at lat
+        risen = min(1.0, 0.5 - t)
+        assert value == pytest.approx(coupling * risen, abs=0.01)
+
+
+def test_clock_deck_fails_when_lat_never_rises(tmp_path):
+    log = clock_deck(tmp_path, lat_stuck=1)
+    assert "clock runs complete" not in log
+    with pytest.raises(extract.ExtractionError):
+        extract.clock_cycles(log)
+
+
+def preamp_deck(tmp_path, **params):
+    for include in (ROOT / "benches").glob("*.inc"):
+        (tmp_path / include.name).write_text(include.read_text())
+    text = (ROOT / "benches" / "model_preamp.sp").read_text()
+    text = text.replace(".include preamp_bias.inc", f".include {ROOT / 'tests' / 'cases' / 'cm_loop_standin.spice'}\n.include preamp_bias.inc")
+    (tmp_path / "model_preamp.sp").write_text(text)
+    bias = tmp_path / "preamp_bias.inc"
+    settings = " ".join(f"{key}={value}" for key, value in params.items())
+    bias_text, count = re.subn(r"^(xpre .* preamp)$", rf"\1 {settings}", bias.read_text(), flags=re.M)
+    assert count == 1
+    bias.write_text(bias_text)
+    result = subprocess.run(["ngspice", "-b", "model_preamp.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    return result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("gain", [10, 20])
+def test_preamp_deck_measures_a_known_gain_pole_and_noise(tmp_path, gain):
+    log = preamp_deck(tmp_path, a_diff=gain, noise_r="1meg", noise_c="15.915f")
+    assert "preamp runs complete" in log
+    freq, measured = extract.table(tmp_path / "gain_decision.txt")
+    gain_low, pole = extract.dominant_pole(freq, measured)
+    assert gain_low == pytest.approx(gain, rel=0.01)
+    assert pole == pytest.approx(10e6, rel=0.03)
+    _, reset = extract.table(tmp_path / "gain_reset.txt")
+    assert reset[0] == pytest.approx(gain, rel=0.01)
+
+    # as the noise bench's own test: a noisy 1 Mohm across 15.9 fF on the outputs and the two 1 kohm inputs
+    kt = 1.380649e-23 * 300.15
+    f = [10 ** (4 + k / 2000) for k in range(5 * 2000 + 1)]
+    density = [4 * 4 * kt * 1e6 / (1 + (2 * math.pi * x * 1e6 * 15.915e-15) ** 2)
+               + gain ** 2 * 2 * 4 * kt * 1e3 / (1 + (x / 10e6) ** 2) for x in f]
+    expected = math.sqrt(model.integrate(f, density)) / gain
+    noise_freq, onoise = extract.table(tmp_path / "onoise_decision.txt")
+    assert model.noise_estimate_v(noise_freq, onoise, gain_low) == pytest.approx(expected, rel=0.05)
+
+
+def test_preamp_deck_fails_off_vset(tmp_path):
+    log = preamp_deck(tmp_path, a_diff=10)
+    assert "preamp runs complete" in log
+    bias = tmp_path / "preamp_bias.inc"
+    # 20 mV of input through a gain of 10 puts each output 100 mV from the common mode
+    bias.write_text(re.sub(r"^(vip ip 0 dc) \{vcm\}", r"\1 {vcm + 20m}", bias.read_text(), flags=re.M))
+    result = subprocess.run(["ngspice", "-b", "model_preamp.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    assert "preamp runs complete" not in result.stdout
+    assert "from vset" in result.stdout

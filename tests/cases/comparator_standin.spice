@@ -8,13 +8,14 @@
 * (before ref with eq_lead) and closes eq_gap after lat falls. lat_stuck keeps lat low.
 * The preamp outputs sit cm_error from vset, plus spike for 0.08 ns from spike_at after each rising edge,
 * or only in cycle spike_cycle, and only in the first or second power-up start (spike_start 1 or 2).
+* Their difference is vceo plus pre_coupling times the supply's departure from vdd.
 
 .subckt sorrel_trip vdd vss inp inn clk ibias outp outn
 + offset=0 coupling_up=0 coupling_down=0 drift=0 hysteresis=0 swap=0 miss=0 clk_load=1f
 + clk_to_out=2.5n rise_time=0.2n rise_time_n=0.2n fall_time=0.2n fall_time_n=0.2n
 + eq_lead=0 lat_gap=0.5n eq_gap=0.4n lat_stuck=0 supply_current=0
 + cm_error=0 spike=0 spike_at=5n spike_cycle=0 spike_start=0
-+ tail_vds=0.4 vce1=0.9 vce2=0.8 vceb=0.1 vceo=0.1 vcer=0.8
++ tail_vds=0.4 vce1=0.9 vce2=0.8 vceb=0.1 vceo=0.1 vcer=0.8 pre_coupling=0
 
 rbias ibias vss 50k
 iload vdd vss {supply_current}
@@ -60,8 +61,8 @@ vspike spike_pulse vss pulse(0 {spike} {tfirst + (spike_cycle > 0 ? spike_cycle 
 + 0.01n 0.01n 0.08n {spike_cycle > 0 ? 1 : tclk})
 bspiked spiked vss v = v(spike_pulse, vss)
 + * ({spike_start} < 0.5 ? 1 : ({spike_start} > 1.5) == (v(cmfb, vss) > {0.5 * vdd}))
-bpre_p pre_p vss v = v(vset, vss) + {cm_error} + v(spiked, vss) + {vceo / 2}
-bpre_n pre_n vss v = v(vset, vss) + {cm_error} + v(spiked, vss) - {vceo / 2}
+bpre_p pre_p vss v = v(vset, vss) + {cm_error} + v(spiked, vss) + {vceo / 2} + {pre_coupling / 2} * (v(vdd, vss) - {vdd})
+bpre_n pre_n vss v = v(vset, vss) + {cm_error} + v(spiked, vss) - {vceo / 2} - {pre_coupling / 2} * (v(vdd, vss) - {vdd})
 
 .model standin_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model standin_flop d_dff(clk_delay={clk_to_out} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)

@@ -41,47 +41,17 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/sorrel_trip.toml` in
-the clean-clone `.ci/run` of commit 79d203e (8 cores, an empty HOME), which ended SIGNOFF OPEN with
-every row met but model_delay. The preamp is simulated from its drawn layout, extracted with
-capacitance (marked extracted); clkgen, strongarm and srlatch from their
-schematics. Each corner's figure is the worst over its input common modes
-(0.7 and 1.4 V where the row names them) and, for the mismatch rows, over its
-20 fixed-seed samples. signoff also writes the table to
-build/signoff/sorrel_trip/spec/table.md.
+doc/datasheet.md holds the results at each corner, marked model, schematic or
+extracted with the run that made each, the timing, the model and the error
+budget of offset, noise and ripple against the 5 mV overdrive. The clean-clone
+`.ci/run` of commit 79d203e (8 cores, an empty HOME) ended SIGNOFF OPEN with
+every row met but model_delay, whose bench came later; `make model-records`
+then put the model within 1.1 to 1.8 % of the transistors at 5 mV at the three
+corners.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| offset, one sigma of 20 samples | at most 3 mV | 1.43 mV | 1.24 mV | 1.88 mV | met, extracted |
-| clock-to-valid delay at 5 mV | at most 8 ns | 1.90 ns | 2.05 ns | 1.97 ns | met, extracted |
-| trip shift under 100 mV, 20 MHz ripple | at most 2 mV | 0.36 mV | 0.28 mV | 0.44 mV | met, extracted |
-| the same, stretch | at most 0.5 mV | 0.36 mV | 0.28 mV | 0.44 mV | met (stretch), extracted |
-| output common mode, cycles 10 to 100 | at most 50 mV | 26.3 mV | 40.0 mV | 35.2 mV | met, extracted |
-| input noise, .noise estimate at 125 C | at most 300 uV | 10.7 uV | 10.7 uV | 10.9 uV | met, extracted |
-| supply power, 3.3 V, 25 MHz | at most 2 mW | 1.47 mW |  |  | met, extracted |
-| model delay against transistors | within 20 % |  |  |  | pending, not built |
-| wrong ramp decisions, typical | 0 | 0 |  |  | met, extracted |
-| wrong ramp decisions | 0 | 0 | 0 | 0 | met, extracted |
-| largest npn Vce on the ramp | at most 1.5 V | 0.92 V | 0.84 V | 1.05 V | met, extracted |
-| npn tail Vds above its saturation voltage | at least 0 mV | 188 mV | 116 mV | 256 mV | met, extracted |
-| CM loop phase margin | at least 45 deg | 73.8 deg | 72.5 deg | 75.5 deg | met, extracted |
-| *rows of the project's own* | | | | | |
-| bias loop phase margin | at least 45 deg | 61.1 deg | 63.6 deg | 62.2 deg | met, extracted |
-| largest npn Vce through power-up | at most 1.5 V | 0.87 V | 0.88 V | 0.97 V | met, extracted |
-| largest reverse Vbe of the input npn | at most 0.8 V | 0.22 V | 0.27 V | 0.12 V | met, extracted |
-| smallest gap between clock phase edges | at least 0.1 ns | 0.185 ns | 0.201 ns | 0.189 ns | met, extracted |
-| hysteresis | at most 0.2 mV | 0.06 mV | 0.06 mV | 0.04 mV | met, extracted |
-| input pair Vsd above its vdss | at least 0 mV | 251 mV | 401 mV | 78 mV | met, extracted |
-
-The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd low,
-cap and HBT slow) and fast_hot (ff, 3.6 V, 125 C, rppd high, cap and HBT
-fast). The noise row runs every corner at 125 C. The input noise follows the
-specification's definition (output noise from 10 kHz to 1 GHz over the gain
-at 10 kHz) and is an estimate from .noise, since ngspice has no periodic
-noise analysis. The rows after "rows of the project's own" come from the
-third design review (doc/design_review.rst). The crossing ff, -40 C, 3.6 V at
-vcm 1.4 V runs in CI from signoff/ff_cold_high_supply.toml (SIGNOFF PASS in the same run: npn Vce 1.03 V on the ramp and 1.01 V through power-up, output
-common mode 29.8 mV).
+The crossing ff, -40 C, 3.6 V at vcm 1.4 V runs in CI from
+signoff/ff_cold_high_supply.toml (SIGNOFF PASS in the same run: npn Vce
+1.03 V on the ramp and 1.01 V through power-up, output common mode 29.8 mV).
 
 The six crossings of the design review (ss or ff at the far ends of supply
 and temperature, with the passives at the other extreme) were run once by
@@ -125,6 +95,9 @@ Outside CI, each writing its figures into doc/:
 make crossings            # the six crossings, ramp and delay at vcm 0.7 and 1.4 V, powerup, cmloop, biasloop, pair
 make ripple-sweep         # the trip bench with the ripple edge moved, on the worst samples of a signoff run
 make offset-attribution   # the offset sigma of each device group alone, on the schematic at tt
+make model-records        # the model bench at every corner, delay 0.1 to 100 mV, 1000 offset draws
+make powerup-record       # the output common mode of every power-up cycle at tt, from a signoff run
+make plots                # the datasheet's plots from doc/runs (needs matplotlib 3.11.2)
 make layout-png           # doc/preamp_layout.png from the drawn preamp
 ```
 
@@ -142,12 +115,12 @@ prints. `.ci/run` installs what the build and the tests use and calls
 | xschem/src/ | listings from which xschem/typeout.py types out the four cells |
 | spice/ | sorrel_trip.spice, the hand-written top cell |
 | layout/ | preamp.tcl, the Magic script that draws the preamp; devices.py, which draws its kit PCells; plot.py |
-| benches/ | one ngspice deck for each bench |
+| benches/ | one ngspice deck for each bench; model.py, the model bench's command, and its block decks model_*.sp |
 | signoff/ | sorrel_trip.toml, preamp.toml (the drawn preamp alone), ff_cold_high_supply.toml (a crossing), the copy of the locked limits, pending |
 | crossings/, attribution/ | configurations for the runs outside CI |
-| sorrel_trip/ | rules.py (LU.b and wide-metal spacing on the GDS), attribution.py, ripple_sweep.py |
-| tests/ | pytest tests, tests/cases/ (behavioural stand-ins), tests/faults/ (planted faults) |
-| doc/ | design review table, design notes, the layout plot, crossings/ and runs/ (figures of the runs outside CI) |
+| sorrel_trip/ | model.py (the behavioural model), extract.py (its parameters from block runs), rules.py (LU.b and wide-metal spacing on the GDS), attribution.py, ripple_sweep.py, delay_points.py, plots.py |
+| tests/ | pytest tests, tests/cases/ (behavioural stand-ins and written inputs), tests/faults/ (planted faults) |
+| doc/ | datasheet, design review table, design notes, the plots, crossings/ and runs/ (figures of the runs outside CI) |
 
 ## Layout
 

@@ -64,3 +64,31 @@ The worst edge therefore lies from about 1.2 ns before a rising clock edge to
 the clock edge, and the bench's 4.5 ns sits inside that span on every sample,
 with no position in 0.1 ns steps above it by even one search step. The
 worst shift over the window is 0.44 mV, at fast_hot.
+
+## Model records
+
+delay_vs_overdrive.csv and offset_distribution.txt were written by
+`make model-records` on the tree of commit 956f905, whose benches and model
+were those committed there (offset_distribution.txt was then written again by
+the target's last command, to add its first line). The target runs the model
+bench at the three corners, with its own delay bench at vcm 1.05 V, and then
+reruns each corner's delay deck with the 5 mV step changed to 1 mV and to
+20 mV (`python3 -m sorrel_trip.delay_points`). Every run gave figures. The
+rows marked model come from each corner's parameters.json through
+`python3 -m sorrel_trip.model delay-curve`, and the rows marked extracted are
+the transistor delays with the preamp extracted.
+
+| Corner | 1 mV, model / extracted (ns) | 5 mV | 20 mV |
+|---|---|---|---|
+| tt | 1.971 / 1.968 | 1.877 / 1.903 | 1.839 / 1.881 |
+| slow_cold | 2.108 / 2.102 | 2.014 / 2.051 | 1.995 / 2.039 |
+| fast_hot | 2.042 / 2.040 | 1.939 / 1.959 | 1.872 / 1.919 |
+
+The model's curve is flat above about 10 mV because it holds the latch input
+at the largest input of the latch run (320 mV), and below 20 mV of latch
+input (about 0.6 mV of overdrive) it extrapolates the latch run's log law.
+
+offset_distribution.txt holds 1000 draws of the sum of the offset
+attribution's five groups (offset_attribution.md, schematic, tt), seed 1.
+Their sigma is 1.56 mV against 1.59 mV in quadrature, 0.135 % of the draws
+lie below -4.29 mV and 0.135 % above 4.23 mV, and no draw lies beyond 5 mV.

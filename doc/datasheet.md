@@ -1,0 +1,197 @@
+# sorrel-trip datasheet
+
+sorrel-trip is a clocked precision comparator for IHP SG13G2, hard IP for a
+power-management chip. It compares a switching converter's control and fault
+signals with a reference once a clock period and holds the decision for the
+whole period. It decides within 8 ns at 5 mV overdrive from a 3.0 to 3.6 V
+supply, from -40 to 125 C, at 25 MHz, for input common mode from 0.7 to
+1.4 V. The offset is untrimmed. An offset trim is later work.
+
+## Block diagram
+
+```
+                 +--------------------------- preamp ----------------------------+
+ inp --1k------->| PMOS pair -> rppd loads -> npn pair -> NMOS cascodes -> pre_p  |--> strongarm --> srlatch --> outp
+ inn --1k------->|  I1 = 2 (Vbe + V0) / R_L    tail from ibias   PMOS loads  pre_n |      ^  dp, dn   (buffered
+                 |  output clamp, base clamp, vset = vdd - 0.95 V                  |      |            NAND latch) --> outn
+                 |  SC CMFB: C1 senses outputs; C2 refreshed (ref), charged (smp)  |      |
+                 +------------------------------------^----------------------------+      |
+ clk ---------------------------> clkgen: ref, smp, eq and complements, lat -------------+
+ ibias (10 uA into the pin)
+```
+
+The preamp's first stage is a PMOS pair on rppd loads, whose current tracks
+Vbe so that the npn tail stays saturated over temperature and resistor
+spread. The second stage is an emitter-coupled npn13G2 pair under NMOS
+cascodes and PMOS current-source loads. A switched-capacitor common-mode
+feedback on cap_cmim, refreshed in the reset phase, drives the load gates and
+sets the output common mode at vset. A strongArm latch on sg13_hv decides, and
+a buffered NAND SR latch holds the result. The preamp is drawn (plot below);
+clkgen, strongarm and srlatch are schematics.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V, ground |
+| inp, inn | input | compared signal and reference, common mode 0.7 to 1.4 V, 0 V to vdd without damage |
+| clk | input | 25 MHz, 0 V to vdd, 50 % duty, low for reset, high for decision |
+| ibias | input | 10 uA sunk by the IP from a current source on vdd |
+| outp, outn | output | outp high when inp is above inn at the rising clk edge, held until the next decision, 50 fF each |
+
+## Operation
+
+The clock is low for the 20 ns reset phase and high for the 20 ns decision
+phase. In reset the strongArm is precharged, eq shorts the second-stage
+outputs, and the CMFB's C2 are connected across C1 (ref). The input may
+change at the start of the reset phase. The first stage settles within it,
+and eq erases the previous decision, so each decision starts from the same
+state.
+
+At the rising clk edge clkgen opens ref, then eq, and raises lat about 0.5 ns
+later. Over that gap the second stage integrates the first stage's output on
+top of the level it held under eq, and the strongArm then regenerates from
+the difference it sees. The SR latch takes the decision and outp and outn
+hold it until the next rising edge. At the falling edge lat falls, eq closes,
+smp opens and ref closes, in that order. After the latch has fired the
+second-stage outputs run apart until an anti-parallel NMOS clamp holds them
+at 0.6 to 0.9 V differential.
+
+## Timing
+
+Times from clk at vdd/2, at vcm 1.05 V, from the model bench's block runs in
+`make model-records` (model) and from the delay deck in the same run
+(extracted preamp).
+
+| Step | tt | slow_cold | fast_hot | View |
+|---|---|---|---|---|
+| eq opens | 0.61 ns | 0.66 ns | 0.62 ns | extracted (clock run) |
+| lat rises | 1.10 ns | 1.20 ns | 1.11 ns | extracted (clock run) |
+| latch input at 5 mV overdrive | 165 mV | 233 mV | 114 mV | model |
+| strongArm regeneration at that input | 0.25 ns | 0.23 ns | 0.30 ns | model |
+| SR latch and buffer | 0.52 ns | 0.58 ns | 0.52 ns | model |
+| clk to valid, 5 mV | 1.88 ns | 2.01 ns | 1.94 ns | model |
+| clk to valid, 5 mV | 1.90 ns | 2.05 ns | 1.96 ns | extracted |
+
+The smallest gap between any two clkgen edges is 0.185, 0.201 and 0.189 ns
+at the three corners (clock_gap row, in the CI run named under Results),
+against 0.1 ns required.
+
+![Delay against overdrive](delay_vs_overdrive.png)
+
+## Results
+
+The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd low, cap
+and HBT slow) and fast_hot (ff, 3.6 V, 125 C, rppd high, cap and HBT fast).
+Figures marked extracted were made by `signoff run signoff/sorrel_trip.toml`
+in the clean-clone `.ci/run` of commit 79d203e, with the preamp simulated
+from its layout extracted with capacitance and the other cells from their
+schematics. Each figure is the worst over the input common modes that the
+row names (0.7 and 1.4 V) and, for the mismatch rows, over 20 fixed-seed
+samples. Model figures come from `make model-records` (doc/runs/README.md).
+
+| Figure | Limit | tt | slow_cold | fast_hot | View |
+|---|---|---|---|---|---|
+| offset, one sigma of 20 samples | at most 3 mV | 1.43 mV | 1.24 mV | 1.88 mV | extracted |
+| clock-to-valid delay at 5 mV | at most 8 ns | 1.90 ns | 2.05 ns | 1.97 ns | extracted |
+| trip shift, 100 mV 20 MHz square ripple | at most 2 mV | 0.36 mV | 0.28 mV | 0.44 mV | extracted |
+| output common mode, cycles 10 to 100 | within 50 mV | 26.3 mV | 40.0 mV | 35.2 mV | extracted |
+| input noise, .noise estimate at 125 C | at most 300 uV | 10.7 uV | 10.7 uV | 10.9 uV | extracted |
+| input noise, latch window, corner temperature | | 112 uV | 96 uV | 138 uV | model |
+| supply power, 3.3 V, 25 MHz | at most 2 mW | 1.47 mW | | | extracted |
+| model delay against transistors, 5 mV | within 20 % | 1.4 % | 1.8 % | 1.1 % | model |
+| wrong ramp decisions beyond 10 mV | 0 | 0 | 0 | 0 | extracted |
+| largest npn Vce on the ramp | at most 1.5 V | 0.92 V | 0.84 V | 1.05 V | extracted |
+| npn tail Vds above its saturation voltage | at least 0 mV | 188 mV | 116 mV | 256 mV | extracted |
+| CM loop phase margin | at least 45 deg | 73.8 deg | 72.5 deg | 75.5 deg | extracted |
+| hysteresis | at most 0.2 mV | 0.06 mV | 0.06 mV | 0.04 mV | extracted |
+| bias loop phase margin | at least 45 deg | 61.1 deg | 63.6 deg | 62.2 deg | extracted |
+| largest npn Vce through power-up | at most 1.5 V | 0.87 V | 0.88 V | 0.97 V | extracted |
+| largest reverse Vbe of the input npn | at most 0.8 V | 0.22 V | 0.27 V | 0.12 V | extracted |
+| input pair Vsd above its vdss | at least 0 mV | 251 mV | 401 mV | 78 mV | extracted |
+
+The last five rows are the project's own, from the design review
+(doc/design_review.rst). The model delay row is from `make model-records`. In CI the model bench
+makes the same figure, which that commit's run did not yet have. The
+.noise estimate divides the preamp's output noise from 10 kHz to 1 GHz by
+its gain at 10 kHz, as the specification defines it. ngspice has no periodic
+noise analysis, so both noise figures are estimates.
+
+The trip shift against the ripple edge's time, from the edge sweeps in
+doc/runs/README.md (extracted, largest-offset and largest-shift samples):
+
+![Trip shift against ripple edge time](ripple_shift.png)
+
+The output common mode through power-up at tt, both starts of the powerup
+bench (doc/runs/README.md):
+
+![Output common mode through power-up](powerup_cm.png)
+
+## Model
+
+`sorrel_trip/model.py` predicts the delay against overdrive, the offset, the
+noise and the supply coupling. Its parameters come from the model bench
+(`benches/model.py`), which CI runs at every corner with the same netlists as
+every other bench: the preamp's .ac and .noise loaded by the strongArm, a
+whole-comparator run with equal inputs for clkgen's delays and a supply step
+at seven times, and the strongArm with the SR latch and its 50 fF loads,
+driven from a held differential input through the preamp's output impedance.
+
+The preamp output that the latch sees at overdrive v is
+v (A_eq e^(-t/tau_p) + A_0 (1 - e^(-t/tau_p))), where A_eq is the gain with eq
+closed, A_0 and tau_p the decision-phase gain and output pole, and t the gap
+from eq opening to lat. The strongArm takes t_fixed + tau ln(vdd/2 / dv)
+from lat to outputs vdd/2 apart, fitted to inputs of 20 to 320 mV of both
+signs. The delay adds clkgen's lat delay and the SR latch's.
+
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| A_0, decision phase | 32100 | 43800 | 20200 |
+| output pole | 154 kHz | 132 kHz | 186 kHz |
+| A_eq, reset phase | 17.6 | 27.0 | 11.1 |
+| strongArm tau | 58.3 ps | 58.6 ps | 64.6 ps |
+| strongArm t_fixed | 117 ps | 124 ps | 125 ps |
+
+The latch-window noise passes the preamp's input noise spectrum (its output
+noise over the dominant-pole gain, so the first stage's roll-off stays in)
+through the decision's own response: a point sample of the equalised output
+plus the integral over the gap and the strongArm's fixed delay. The offset is
+the attribution's device groups in quadrature (design note "Offset above the
+hand sum: the latch's share"). The supply coupling is the preamp output at
+lat that a 100 mV supply step adds, over the gain at lat. Its worst, 0.19 mV
+at tt for a step 1.6 ns before lat, comes from the extracted layout's
+asymmetry alone, since the model bench runs without mismatch. The trip bench,
+with mismatch, finds 0.36 mV.
+
+## Error budget
+
+The budget sets each error against the 5 mV overdrive, at 3 sigma (99.73 %)
+for the random errors and at the worst edge time for the ripple.
+
+| Error | tt | slow_cold | fast_hot | View, run |
+|---|---|---|---|---|
+| offset, 3 sigma | 4.29 mV | 3.72 mV | 5.64 mV | extracted, CI of 79d203e |
+| noise, 3 sigma, latch window | 0.34 mV | 0.29 mV | 0.41 mV | model, make model-records |
+| noise, 3 sigma, .noise estimate at 125 C | 0.03 mV | 0.03 mV | 0.03 mV | extracted, CI of 79d203e |
+| ripple shift, worst edge time | 0.36 mV | 0.28 mV | 0.44 mV | extracted, make ripple-sweep |
+| left of 5 mV, errors added | 0.01 mV | 0.71 mV | -1.49 mV | |
+
+The rows added are the offset, the latch-window noise and the ripple shift.
+At tt the three take the whole overdrive, at slow_cold 0.71 mV is left, and
+at fast_hot they exceed it by 1.49 mV. Without the trim, an overdrive of 5 mV
+beyond the nominal trip point is decided correctly at fast_hot for offsets
+within 4.15 mV, 2.2 sigma of that corner's 20 samples. The offset draws of
+the attribution at tt (schematic, 1000 draws, doc/runs/README.md) put
+0.135 % of them below -4.29 mV and as many above 4.23 mV. The offset trim is what closes the
+budget at every corner.
+
+## Layout
+
+![Drawn preamp](preamp_layout.png)
+
+The preamp is drawn by layout/preamp.tcl in Magic: the PMOS pair and the npn
+pair as common-centroid quads with dummies, the rppd loads interdigitated
+with R_B, C1 and C2 point-symmetric inside a ring of dummy capacitors, and a
+substrate tie ring. signoff holds it to DRC and LVS, and
+sorrel_trip/rules.py measures LU.b and the wide-metal spacing rules on the
+GDS.
