@@ -123,7 +123,9 @@ doc/runs/README.md (extracted, largest-offset and largest-shift samples):
 ![Trip shift against ripple edge time](ripple_shift.png)
 
 The output common mode through power-up at tt, both starts of the powerup
-bench (doc/runs/README.md):
+bench, 1 ns before each rising clk edge (doc/runs/README.md). The cm_powerup
+figure is the worst of that instant, the instant lat rises and the latch's
+integration in each cycle, so it reads higher than the plot (26.3 mV at tt):
 
 ![Output common mode through power-up](powerup_cm.png)
 
@@ -159,7 +161,7 @@ plus the integral over the gap and the strongArm's fixed delay. The offset is
 the attribution's device groups in quadrature (design note "Offset above the
 hand sum: the latch's share"). The supply coupling is the preamp output at
 lat that a 100 mV supply step adds, over the gain at lat. Its worst, 0.19 mV
-at tt for a step 1.6 ns before lat, comes from the extracted layout's
+at tt for a step 2.1 ns before lat, comes from the extracted layout's
 asymmetry alone, since the model bench runs without mismatch. The trip bench,
 with mismatch, finds 0.36 mV.
 

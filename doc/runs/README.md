@@ -68,9 +68,7 @@ worst shift over the window is 0.44 mV, at fast_hot.
 ## Model records
 
 delay_vs_overdrive.csv and offset_distribution.txt were written by
-`make model-records` on the tree of commit 956f905, whose benches and model
-were those committed there (offset_distribution.txt was then written again by
-the target's last command, to add its first line). The target runs the model
+`make model-records` on the tree of commit ed0b4cd. The target runs the model
 bench at the three corners, with its own delay bench at vcm 1.05 V, and then
 reruns each corner's delay deck with the 5 mV step changed to 1 mV and to
 20 mV (`python3 -m sorrel_trip.delay_points`). Every run gave figures. The
@@ -82,7 +80,7 @@ the transistor delays with the preamp extracted.
 |---|---|---|---|
 | tt | 1.971 / 1.968 | 1.877 / 1.903 | 1.839 / 1.881 |
 | slow_cold | 2.108 / 2.102 | 2.014 / 2.051 | 1.995 / 2.039 |
-| fast_hot | 2.042 / 2.040 | 1.939 / 1.959 | 1.872 / 1.919 |
+| fast_hot | 2.042 / 2.040 | 1.938 / 1.959 | 1.872 / 1.919 |
 
 The model's curve is flat above about 10 mV because it holds the latch input
 at the largest input of the latch run (320 mV), and below 20 mV of latch
@@ -92,3 +90,20 @@ offset_distribution.txt holds 1000 draws of the sum of the offset
 attribution's five groups (offset_attribution.md, schematic, tt), seed 1.
 Their sigma is 1.56 mV against 1.59 mV in quadrature, 0.135 % of the draws
 lie below -4.29 mV and 0.135 % above 4.23 mV, and no draw lies beyond 5 mV.
+
+## Power-up record
+
+powerup_cm_tt.csv was written by `make powerup-record` on the run folder of
+`signoff sim signoff/sorrel_trip.toml powerup --corner tt` on the tree of
+commit aad4c4a (reltol 3e-4), whose circuits and powerup bench are those of
+commit 79d203e. It gave cm_error_mv 26.32, as CI's run of 79d203e did. The target reruns that deck with lines added that write
+each start's output common mode less vset 1 ns before every rising clock edge
+of cycles 1 to 100. The rerun took 342 s of analysis time. At cycle 10 the
+two starts stand at -2.5 and -9.4 mV, and from about cycle 20 on they
+alternate between about 0 and 2.5 mV with the input's sign.
+
+## Plots
+
+doc/delay_vs_overdrive.png, doc/ripple_shift.png and doc/powerup_cm.png were
+drawn by `make plots` (python3 -m sorrel_trip.plots, matplotlib 3.11.2) from
+delay_vs_overdrive.csv, the two ripple sweeps and powerup_cm_tt.csv.
