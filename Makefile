@@ -28,9 +28,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 # preamp layout: device cells from the kit's PCells, then placed and wired by one Magic script
 layout: build/layout/preamp.gds
 
+# the kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and
+# removes it, so two builds side by side (signoff's fault copies) get a folder each; it exits 0 on a
+# failed import, so the cells are counted
 build/layout/devices/done: layout/devices.py layout/preamp.tcl xschem/src/preamp.txt
-	@mkdir -p build/layout/devices
-	$(KLAYOUT_ENV) klayout -zz -r layout/devices.py > build/layout/devices.log 2>&1 || { cat build/layout/devices.log; exit 1; }
+	@mkdir -p build/layout/devices build/layout/tmp
+	@rm -f build/layout/devices/*.gds
+	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_ENV) klayout -zz -r layout/devices.py > build/layout/devices.log 2>&1 || { cat build/layout/devices.log; exit 1; }
+	@ls build/layout/devices/*.gds > /dev/null 2>&1 || { tail -20 build/layout/devices.log; exit 1; }
 	@touch $@
 
 # Magic goes on after an error in the script, so the GDS is removed first and must come back
