@@ -1,6 +1,7 @@
 """Model bench: block runs at the corner, the model's delay at 5 mV, and the whole comparator's delay bench."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -79,7 +80,7 @@ def main():
     coupling = extract.supply_coupling(quiet, steps, STEP_V)
 
     # strongarm and SR latch from the preamp's output level and impedance, lat as the clock run has it
-    cout = 1 / (2 * 3.141592653589793 * pole_hz * preamp["zout_ohm"])
+    cout = 1 / (2 * math.pi * pole_hz * preamp["zout_ohm"])
     params = {"pre_cm": f"{preamp['pre_cm_v']:.6g}", "rout": f"{preamp['zout_ohm'] / 2:.6g}",
               "cout": f"{2 * cout:.6g}", "lat_rise": f"{clock['lat_rise_ns'] * 1e-9:.6g}"}
     folder, log = run("latch", BENCHES / "model_latch.sp", env, params, done="latch runs complete")

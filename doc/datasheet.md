@@ -59,9 +59,9 @@ at 0.6 to 0.9 V differential.
 
 ## Timing
 
-Times from clk at vdd/2, at vcm 1.05 V, from the model bench's block runs in
-`make model-records` (model) and from the delay deck in the same run
-(extracted preamp).
+Times from clk at vdd/2, at vcm 1.05 V, all from the model bench in
+`make model-records`: its clock run and delay deck with the preamp extracted,
+and the model's own terms.
 
 | Step | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|
@@ -111,9 +111,9 @@ samples. Model figures come from `make model-records` (doc/runs/README.md).
 | input pair Vsd above its vdss | at least 0 mV | 251 mV | 401 mV | 78 mV | extracted |
 
 The last five rows are the project's own, from the design review
-(doc/design_review.rst). The model delay row is from `make model-records`. In CI the model bench
-makes the same figure, which that commit's run did not yet have. The
-.noise estimate divides the preamp's output noise from 10 kHz to 1 GHz by
+(doc/design_review.rst). The model delay row is from `make model-records`.
+In CI the model bench makes the same figure, which that commit's run did not
+yet have. The .noise estimate divides the preamp's output noise from 10 kHz to 1 GHz by
 its gain at 10 kHz, as the specification defines it. ngspice has no periodic
 noise analysis, so both noise figures are estimates.
 
