@@ -44,10 +44,10 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 doc/datasheet.md holds the results at each corner, marked model, schematic or
 extracted with the run that made each, the timing, the model and the error
 budget of offset, noise and ripple against the 5 mV overdrive. The clean-clone
-`.ci/run` of commit 79d203e (8 cores, an empty HOME) ended SIGNOFF OPEN with
-every row met but model_delay, whose bench came later; `make model-records`
-then put the model within 1.1 to 1.8 % of the transistors at 5 mV at the three
-corners.
+`.ci/run` of commit a57bb7b (8 cores, an empty HOME) ended SIGNOFF PASS on all
+three configurations, with all 18 rows of signoff/sorrel_trip.toml met, the
+model within 1.1 to 1.8 % of the transistors' delay at 5 mV, and all three
+faults caught.
 
 The crossing ff, -40 C, 3.6 V at vcm 1.4 V runs in CI from
 signoff/ff_cold_high_supply.toml (SIGNOFF PASS in the same run: npn Vce
@@ -69,16 +69,16 @@ quadrature against 1.59 mV with every device's mismatch on
 (doc/runs/offset_attribution.md). What is not met or not built yet is listed
 in signoff/pending.
 
-CI time. The bench runs of that `.ci/run` took 137 CPU minutes by ngspice's
-own count as it printed (trip 77, powerup 26 in four runs with the
-crossing's, the fault's three powerup reruns 18, ramp 8, delay 6, the rest 2),
-alone on the machine, and the whole `.ci/run` 34.5 minutes of wall time on 8
-cores. It has not been run on 2 cores. That is some 15 % above the budget of
-about 120 CPU minutes and 30 minutes, and is listed in signoff/pending
-(ci_time). The trip runs are 71 cycles long, and every configuration
-in signoff/ runs at reltol 3e-4, which cut the trip and powerup runs by 40 to
-50 % against 1e-4 with the same offsets (design note "The trip bench took too
-long on the extracted core").
+CI time. The bench runs of that `.ci/run` took 153.9 CPU minutes by
+ngspice's own count as it printed (trip 83.3, powerup 28.3 in four runs with
+the crossing's, the cmfb fault's three powerup reruns 19.2, ramp 9.7, delay
+5.7, the model bench 4.8, the rest 3.0), alone on the machine, and the whole
+`.ci/run` 37.3 minutes of wall time on 8 cores. It has not been run on 2
+cores. That is some 25 % above the budget of about 120 CPU minutes and 30
+minutes, and is listed in signoff/pending (ci_time). The trip runs are 71
+cycles long, and every configuration in signoff/ runs at reltol 3e-4, which
+cut the trip and powerup runs by 40 to 50 % against 1e-4 with the same
+offsets (design note "The trip bench took too long on the extracted core").
 
 ## Use
 

@@ -83,12 +83,15 @@ against 0.1 ns required.
 
 The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd low, cap
 and HBT slow) and fast_hot (ff, 3.6 V, 125 C, rppd high, cap and HBT fast).
-Figures marked extracted were made by `signoff run signoff/sorrel_trip.toml`
-in the clean-clone `.ci/run` of commit 79d203e, with the preamp simulated
-from its layout extracted with capacitance and the other cells from their
-schematics. Each figure is the worst over the input common modes that the
-row names (0.7 and 1.4 V) and, for the mismatch rows, over 20 fixed-seed
-samples. Model figures come from `make model-records` (doc/runs/README.md).
+Figures marked extracted, and the model's agreement, were made by
+`signoff run signoff/sorrel_trip.toml` in the clean-clone `.ci/run` of commit
+a57bb7b, with the preamp simulated from its layout extracted with
+capacitance and the other cells from their schematics. Each figure is the
+worst over the input common modes that the row names (0.7 and 1.4 V) and,
+for the mismatch rows, over 20 fixed-seed samples. The offset row is judged
+at tt. Its sigma at slow_cold and fast_hot is that of the same run's trip
+benches there, which the ripple row runs at every corner. The latch-window
+noise comes from `make model-records` (doc/runs/README.md).
 
 | Figure | Limit | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|---|
@@ -102,7 +105,7 @@ samples. Model figures come from `make model-records` (doc/runs/README.md).
 | model delay against transistors, 5 mV | within 20 % | 1.4 % | 1.8 % | 1.1 % | model |
 | wrong ramp decisions beyond 10 mV | 0 | 0 | 0 | 0 | extracted |
 | largest npn Vce on the ramp | at most 1.5 V | 0.92 V | 0.84 V | 1.05 V | extracted |
-| npn tail Vds above its saturation voltage | at least 0 mV | 188 mV | 116 mV | 256 mV | extracted |
+| npn tail Vds above its saturation voltage | at least 0 mV | 189 mV | 115 mV | 256 mV | extracted |
 | CM loop phase margin | at least 45 deg | 73.8 deg | 72.5 deg | 75.5 deg | extracted |
 | hysteresis | at most 0.2 mV | 0.06 mV | 0.06 mV | 0.04 mV | extracted |
 | bias loop phase margin | at least 45 deg | 61.1 deg | 63.6 deg | 62.2 deg | extracted |
@@ -111,9 +114,8 @@ samples. Model figures come from `make model-records` (doc/runs/README.md).
 | input pair Vsd above its vdss | at least 0 mV | 251 mV | 401 mV | 78 mV | extracted |
 
 The last five rows are the project's own, from the design review
-(doc/design_review.rst). The model delay row is from `make model-records`.
-In CI the model bench makes the same figure, which that commit's run did not
-yet have. The .noise estimate divides the preamp's output noise from 10 kHz to 1 GHz by
+(doc/design_review.rst). `make model-records` gave the same model delay
+figures. The .noise estimate divides the preamp's output noise from 10 kHz to 1 GHz by
 its gain at 10 kHz, as the specification defines it. ngspice has no periodic
 noise analysis, so both noise figures are estimates.
 
@@ -172,10 +174,10 @@ for the random errors and at the worst edge time for the ripple.
 
 | Error | tt | slow_cold | fast_hot | View, run |
 |---|---|---|---|---|
-| offset, 3 sigma | 4.29 mV | 3.72 mV | 5.64 mV | extracted, CI of 79d203e |
+| offset, 3 sigma | 4.29 mV | 3.72 mV | 5.64 mV | extracted, CI of a57bb7b |
 | noise, 3 sigma, latch window | 0.34 mV | 0.29 mV | 0.41 mV | model, make model-records |
-| noise, 3 sigma, .noise estimate at 125 C | 0.03 mV | 0.03 mV | 0.03 mV | extracted, CI of 79d203e |
-| ripple shift, worst edge time | 0.36 mV | 0.28 mV | 0.44 mV | extracted, make ripple-sweep |
+| noise, 3 sigma, .noise estimate at 125 C | 0.03 mV | 0.03 mV | 0.03 mV | extracted, CI of a57bb7b |
+| ripple shift, worst edge time | 0.36 mV | 0.28 mV | 0.44 mV | extracted, make ripple-sweep and CI of a57bb7b |
 | left of 5 mV, errors added | 0.01 mV | 0.71 mV | -1.49 mV | |
 
 The rows added are the offset, the latch-window noise and the ripple shift.
