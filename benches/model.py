@@ -4,8 +4,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sorrel_trip import extract, model  # noqa: E402
+from sorrel_trip.rerun import run_deck  # noqa: E402
 
 BENCHES = ROOT / "benches"
 OVERDRIVE_V = 5e-3
@@ -42,15 +41,12 @@ def compose(deck, header, netlist, params=None):
 
 def run(name, deck, env, params=None, done=None):
     folder = Path(env["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
     spiceinit = Path(env["SIGNOFF_DIR"]).parents[2] / "spice" / ".spiceinit"
     if not spiceinit.exists():
         raise BenchError(f"{spiceinit} is missing: signoff's ngspice setup is needed")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(compose(deck, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), params))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    text = compose(deck, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), params)
+    result = run_deck(folder, text, spiceinit)
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
     if result.returncode != 0 or errors or (done and done not in log):
         shown = "\n".join(errors[:5]) or f"exit {result.returncode}, no line '{done}'"

@@ -4,14 +4,14 @@
 """
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sorrel_trip.extract import one_figure
+from sorrel_trip.rerun import run_deck
+
 STEPS = {"+": re.compile(r"^(\s*let x = trip \+ )5m$", re.M), "-": re.compile(r"^(\s*let x = trip - )5m$", re.M)}
-TCV = re.compile(r"^tcv_ns = ([-+0-9.eE]+)\s*$", re.M)
 
 
 def with_overdrive(deck_text, overdrive_mv):
@@ -22,20 +22,10 @@ def with_overdrive(deck_text, overdrive_mv):
     return deck_text
 
 
-def tcv_ns(log_text):
-    found = TCV.findall(log_text)
-    if len(found) != 1:
-        raise ValueError("the run printed no single tcv_ns")
-    return float(found[0])
-
-
 def run_one(source, folder, overdrive_mv):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(source / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(with_overdrive((source / "run.sp").read_text(), overdrive_mv))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    return tcv_ns(result.stdout)
+    deck = with_overdrive((source / "run.sp").read_text(), overdrive_mv)
+    result = run_deck(folder, deck, source / ".spiceinit")
+    return one_figure(result.stdout, "tcv_ns")
 
 
 def main(argv):

@@ -61,11 +61,6 @@ def offset_draws_v(group_sigmas_v, draws, seed):
 
 # input noise
 
-def decision_gain(p):
-    """Latch input per volt of overdrive, integrator form: A_eq + A0 T / tau_p over the window T."""
-    return p["preamp"]["gain_reset"] + p["preamp"]["gain_decision"] * window_s(p) / preamp_time_constant_s(p)
-
-
 def window_s(p):
     """The preamp integrates from eq opening until the latch regenerates: the gap and the latch's fixed delay."""
     return gap_s(p) + p["latch"]["fixed_ns"] * 1e-9
@@ -113,11 +108,7 @@ def noise_estimate_v(freq, onoise, gain_low, low_hz=10e3, high_hz=1e9):
 
 def trip_shift_v(coupling_v_per_v, step_v, p):
     """Trip-point shift for a supply step: the preamp output it adds at lat, over the decision gain at lat."""
-    return -coupling_v_per_v * step_v / latch_gain_at_lat(p)
-
-
-def latch_gain_at_lat(p):
-    return latch_input_v(1.0, p)
+    return -coupling_v_per_v * step_v / latch_input_v(1.0, p)
 
 
 def worst_trip_shift(coupling, step_v, p):

@@ -6,11 +6,11 @@
 import argparse
 import csv
 import math
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from sorrel_trip.rerun import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sorrel_trip.limits.toml"
@@ -226,14 +226,9 @@ def record_powerup(run_dir, work_dir, corner="tt"):
     for needed in (source / "run.sp", source / "cells.spice", spiceinit):
         if not needed.is_file():
             raise ValueError(f"{needed} is missing")
-    work_dir.mkdir(parents=True, exist_ok=True)
     (work_dir / RECORD).unlink(missing_ok=True)
-    shutil.copy(source / "cells.spice", work_dir / "cells.spice")
-    shutil.copy(spiceinit, work_dir / ".spiceinit")
-    (work_dir / "run.sp").write_text(powerup_deck((source / "run.sp").read_text()))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work_dir, capture_output=True, text=True)
+    result = run_deck(work_dir, powerup_deck((source / "run.sp").read_text()), spiceinit, [source / "cells.spice"])
     log = result.stdout + result.stderr
-    (work_dir / "run.log").write_text(log)
     if result.returncode != 0:
         raise ValueError(f"ngspice exited with {result.returncode}, see {work_dir / 'run.log'}")
     if "cm_error_mv =" not in log:

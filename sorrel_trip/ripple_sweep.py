@@ -10,11 +10,11 @@ shift at each corner, with ripple_delay swept, and writes one CSV line a run.
 import argparse
 import csv
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from sorrel_trip.rerun import run_deck
 
 FIGURE = re.compile(r"^(offset_mv|shift_mv) = ([-+0-9.eE]+)\s*$", re.M)
 SEARCHES = re.compile(r"^ripple searches in mV from the trip point: (.*)$", re.M)
@@ -57,12 +57,8 @@ def with_delay(deck_text, delay_ns):
 
 
 def run_one(source, spiceinit, folder, delay_ns):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(source / "cells.spice", folder / "cells.spice")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(with_delay((source / "run.sp").read_text(), delay_ns))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    deck = with_delay((source / "run.sp").read_text(), delay_ns)
+    result = run_deck(folder, deck, spiceinit, [source / "cells.spice"])
     searches = SEARCHES.findall(result.stdout) or [
         " ".join(f"{float(value) * 1e3:g}" for value in line.split()) for line in SEARCHES_IN_VOLTS.findall(result.stdout)]
     try:

@@ -2,12 +2,12 @@
 import math
 import random
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from sorrel_trip import extract, model
+from test_benches import run_bench, run_cmloop, simulate
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parents[1]
@@ -130,7 +130,7 @@ def test_noise_estimate_of_white_output_noise():
 
 def test_trip_shift_opposes_the_coupled_output():
     p = parameters()
-    gain = model.latch_gain_at_lat(p)
+    gain = model.latch_input_v(1.0, p)
     assert model.trip_shift_v(0.03, 0.1, p) == pytest.approx(-0.003 / gain)
     assert model.trip_shift_v(-0.03, 0.1, p) == pytest.approx(0.003 / gain)
 
@@ -141,7 +141,7 @@ def test_worst_shift_in_either_order():
     for order in (coupling, coupling[::-1]):
         t, shift = model.worst_trip_shift(order, 0.1, p)
         assert t == -2.08
-        assert shift == pytest.approx(0.004 / model.latch_gain_at_lat(p))
+        assert shift == pytest.approx(0.004 / model.latch_input_v(1.0, p))
     with pytest.raises(model.ModelError):
         model.worst_trip_shift([], 0.1, p)
 
@@ -291,14 +291,6 @@ def test_delay_deck_takes_another_overdrive():
         delay_points.with_overdrive(moved, 1)
 
 
-def test_delay_point_needs_one_tcv():
-    from sorrel_trip import delay_points
-    assert delay_points.tcv_ns("trip_mv = 0.9\ntcv_ns = 1.9033000000e+00\n") == pytest.approx(1.9033)
-    for text in ("trip_mv = 0.9\n", "tcv_ns = 1\ntcv_ns = 2\n"):
-        with pytest.raises(ValueError):
-            delay_points.tcv_ns(text)
-
-
 def test_delay_curve_rows(tmp_path):
     import json
     p = parameters()
@@ -311,22 +303,19 @@ def test_delay_curve_rows(tmp_path):
 
 # the model bench's decks on behavioural stand-ins
 
-def model_deck(tmp_path, name, include, instance=None, settings=""):
-    text = (ROOT / "benches" / f"{name}.sp").read_text()
-    title, rest = text.split("\n", 1)
-    text = f"{title}\n.include {include}\n{rest}"
-    if instance:
-        text, count = re.subn(rf"^({instance} .*)$", rf"\1 {settings}", text, flags=re.M)
-        assert count == 1
-    deck = tmp_path / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    return result.stdout + result.stderr
+def latch_deck(tmp_path, settings):
+    """The latch deck on the strongarm and SR latch stand-ins, through test_benches' simulate."""
+    title, rest = (ROOT / "benches" / "model_latch.sp").read_text().split("\n", 1)
+    text, count = re.subn(r"^(xlatch .*)$", rf"\1 {settings}", rest, flags=re.M)
+    assert count == 1
+    deck = tmp_path / "model_latch.sp"
+    deck.write_text(f"{title}\n.include {CASES / 'latch_standin.spice'}\n{text}")
+    return simulate(deck)[1]
 
 
 @pytest.mark.parametrize("t0, tau", [(0.1, 0.05), (0.2, 0.02)])
 def test_latch_deck_measures_a_known_regeneration(tmp_path, t0, tau):
-    log = model_deck(tmp_path, "model_latch", CASES / "latch_standin.spice", "xlatch", f"t0={t0} tau={tau}")
+    log = latch_deck(tmp_path, f"t0={t0} tau={tau}")
     assert "latch runs complete" in log
     points = extract.latch_points(log)
     assert len(points) == 10
@@ -338,26 +327,14 @@ def test_latch_deck_measures_a_known_regeneration(tmp_path, t0, tau):
 
 
 def test_latch_deck_reports_a_decision_of_the_wrong_sign(tmp_path):
-    log = model_deck(tmp_path, "model_latch", CASES / "latch_standin.spice", "xlatch", "swap=1")
+    log = latch_deck(tmp_path, "swap=1")
     assert "latch runs complete" not in log
     assert "no decision of the right sign" in log
 
 
-def clock_deck(tmp_path, **params):
-    text = (ROOT / "benches" / "model_clock.sp").read_text()
-    text = text.replace(".include ../spice/sorrel_trip.spice", f".include {CASES / 'comparator_standin.spice'}")
-    settings = " ".join(f"{key}={value}" for key, value in params.items())
-    text, count = re.subn(r"^(xdut .* sorrel_trip)$", rf"\1 {settings}", text, flags=re.M)
-    assert count == 1
-    (tmp_path / "model_clock.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "model_clock.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
-    return result.stdout + result.stderr
-
-
 @pytest.mark.parametrize("gap, coupling", [(0.5, 0.2), (0.3, -0.1)])
 def test_clock_deck_measures_known_delays_and_coupling(tmp_path, gap, coupling):
-    log = clock_deck(tmp_path, lat_gap=f"{gap}n", pre_coupling=coupling)
+    _, log = run_bench(tmp_path, "model_clock", lat_gap=f"{gap}n", pre_coupling=coupling)
     assert "clock runs complete" in log
     quiet, steps = extract.clock_cycles(log)
     assert len(quiet) == 8 and len(steps) == 7
@@ -375,31 +352,15 @@ def test_clock_deck_measures_known_delays_and_coupling(tmp_path, gap, coupling):
 
 
 def test_clock_deck_fails_when_lat_never_rises(tmp_path):
-    log = clock_deck(tmp_path, lat_stuck=1)
+    _, log = run_bench(tmp_path, "model_clock", lat_stuck=1)
     assert "clock runs complete" not in log
     with pytest.raises(extract.ExtractionError):
         extract.clock_cycles(log)
 
 
-def preamp_deck(tmp_path, **params):
-    for include in (ROOT / "benches").glob("*.inc"):
-        (tmp_path / include.name).write_text(include.read_text())
-    text = (ROOT / "benches" / "model_preamp.sp").read_text()
-    text = text.replace(".include preamp_bias.inc", f".include {ROOT / 'tests' / 'cases' / 'cm_loop_standin.spice'}\n.include preamp_bias.inc")
-    (tmp_path / "model_preamp.sp").write_text(text)
-    bias = tmp_path / "preamp_bias.inc"
-    settings = " ".join(f"{key}={value}" for key, value in params.items())
-    bias_text, count = re.subn(r"^(xpre .* preamp)$", rf"\1 {settings}", bias.read_text(), flags=re.M)
-    assert count == 1
-    bias.write_text(bias_text)
-    result = subprocess.run(["ngspice", "-b", "model_preamp.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
-    return result.stdout + result.stderr
-
-
 @pytest.mark.parametrize("gain", [10, 20])
 def test_preamp_deck_measures_a_known_gain_pole_and_noise(tmp_path, gain):
-    log = preamp_deck(tmp_path, a_diff=gain, noise_r="1meg", noise_c="15.915f")
+    _, log = run_cmloop(tmp_path, bench="model_preamp", a_diff=gain, noise_r="1meg", noise_c="15.915f")
     assert "preamp runs complete" in log
     freq, measured = extract.table(tmp_path / "gain_decision.txt")
     gain_low, pole = extract.dominant_pole(freq, measured)
@@ -419,12 +380,7 @@ def test_preamp_deck_measures_a_known_gain_pole_and_noise(tmp_path, gain):
 
 
 def test_preamp_deck_fails_off_vset(tmp_path):
-    log = preamp_deck(tmp_path, a_diff=10)
-    assert "preamp runs complete" in log
-    bias = tmp_path / "preamp_bias.inc"
     # 20 mV of input through a gain of 10 puts each output 100 mV from the common mode
-    bias.write_text(re.sub(r"^(vip ip 0 dc) \{vcm\}", r"\1 {vcm + 20m}", bias.read_text(), flags=re.M))
-    result = subprocess.run(["ngspice", "-b", "model_preamp.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
-    assert "preamp runs complete" not in result.stdout
-    assert "from vset" in result.stdout
+    _, log = run_cmloop(tmp_path, bench="model_preamp", input_offset="20m", a_diff=10)
+    assert "preamp runs complete" not in log
+    assert "from vset" in log
