@@ -118,7 +118,7 @@ prints. `.ci/run` installs what the build and the tests use and calls
 | benches/ | one ngspice deck for each bench; model.py, the model bench's command, and its block decks model_*.sp |
 | signoff/ | sorrel_trip.toml, preamp.toml (the drawn preamp alone), ff_cold_high_supply.toml (a crossing), the copy of the locked limits, pending |
 | crossings/, attribution/ | configurations for the runs outside CI |
-| sorrel_trip/ | model.py (the behavioural model), extract.py (its parameters from block runs), rules.py (LU.b and wide-metal spacing on the GDS), attribution.py, ripple_sweep.py, delay_points.py, plots.py |
+| sorrel_trip/ | model.py (the behavioural model), extract.py (its parameters from block runs), rules.py (LU.b and wide-metal spacing on the GDS), attribution.py, ripple_sweep.py, delay_points.py, plots.py, rerun.py (one ngspice run in a folder of its own) |
 | tests/ | pytest tests, tests/cases/ (behavioural stand-ins and written inputs), tests/faults/ (planted faults) |
 | doc/ | datasheet, design review table, design notes, the plots, crossings/ and runs/ (figures of the runs outside CI) |
 
