@@ -1,5 +1,5 @@
 sorrel_trip common-mode loop phase and gain margin, three switch states, three output levels
-.param vdd=3.3 vcm=1.05
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 .include preamp_bias.inc
 .include strongarm_load.inc
 

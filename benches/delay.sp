@@ -1,6 +1,6 @@
 sorrel_trip clock-to-valid delay at 5 mV overdrive, and hysteresis
 .include ../spice/sorrel_trip.spice
-.param vdd=3.3 vcm=1.05
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 
 * decision k at the rising clock edge tfirst + (k - 1) tclk
 .param tclk=40n tfirst=120n
@@ -13,7 +13,7 @@ sorrel_trip clock-to-valid delay at 5 mV overdrive, and hysteresis
 .csparam hysteresis_steps_c=hysteresis_steps last_decision_c=last_decision
 
 vdd vdd 0 pwl(0 0 100n {vdd})
-iib vdd ibias 10u
+.include bias_source.inc
 vclk clksrc 0 pulse(0 {vdd} {tfirst - 0.1n} 0.2n 0.2n {tclk / 2 - 0.2n} {tclk})
 rclk clksrc clk 50
 

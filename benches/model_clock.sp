@@ -1,6 +1,6 @@
 sorrel_trip model parameters: clock generator delays, and preamp output at lat against a supply step's time
 .include ../spice/sorrel_trip.spice
-.param vdd=3.3 vcm=1.05
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 .param tclk=40n tfirst=120n settle=12 step=100m
 .param tstop='tfirst + (settle + 14) * tclk'
 .csparam tfirst_c=tfirst tclk_c=tclk vdd_c=vdd settle_c=settle step_c=step tstop_c=tstop
@@ -17,7 +17,7 @@ vstep4 vs4 vs3 pulse(0 {step} {tfirst + (settle + 7) * tclk + off4 - 0.5n} 1n 1n
 vstep5 vs5 vs4 pulse(0 {step} {tfirst + (settle + 9) * tclk + off5 - 0.5n} 1n 1n 12n 1)
 vstep6 vs6 vs5 pulse(0 {step} {tfirst + (settle + 11) * tclk + off6 - 0.5n} 1n 1n 12n 1)
 vstep7 vdd vs6 pulse(0 {step} {tfirst + (settle + 13) * tclk + off7 - 0.5n} 1n 1n 12n 1)
-iib vdd ibias 10u
+.include bias_source.inc
 vclk clksrc 0 pulse(0 {vdd} {tfirst - 0.1n} 0.2n 0.2n {tclk / 2 - 0.2n} {tclk})
 rclk clksrc clk 50
 

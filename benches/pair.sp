@@ -1,5 +1,5 @@
-sorrel_trip input pair saturation at the trip point, decision-phase operating point
-.param vdd=3.3 vcm=1.05
+sorrel_trip input pair and npn tail saturation at the trip point, decision-phase operating point
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 .include preamp_bias.inc
 .include strongarm_load.inc
 
@@ -8,6 +8,12 @@ sorrel_trip input pair saturation at the trip point, decision-phase operating po
 ecs1 rcs1 0 xpre.cs1 0 1
 xr1 0 inp rcs1 rcs1 sg13_hv_pmos w=40u l=1u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xr2 0 inn rcs1 rcs1 sg13_hv_pmos w=40u l=1u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+* a replica of the npn tail at its gate voltage, its drain swept after the op: saturation is where its
+* output conductance falls within twice its value at 1 V, as in the ramp bench
+vgrep grep 0 dc 0
+vdrep drep 0 dc 1
+xtrep drep grep 0 0 sg13_hv_nmos w=400u l=1u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
 
 .control
 set num_threads=1
@@ -38,6 +44,34 @@ else
       print margin_mv
     end
   end
+end
+
+* tail: the sweep reruns the op at every point, so it comes last
+let tail_vds = v(xpre.e2)
+set tail_vds = $&tail_vds
+let tail_gate = v(xpre.nbias)
+alter vgrep dc = tail_gate
+dc vdrep 0 1 5m
+let current = -i(vdrep)
+let drain = v(drep)
+let last = length(drain) - 1
+let gds_limit = 2 * (current[last] - current[last - 20]) / (drain[last] - drain[last - 20])
+let tail_vdsat = 0
+let j = last - 2
+while j >= 0
+  let gds_j = (current[j + 1] - current[j]) / (drain[j + 1] - drain[j])
+  if gds_j > gds_limit
+    let tail_vdsat = drain[j + 1]
+    break
+  end
+  let j = j - 1
+end
+echo tail drain at $tail_vds V, saturation by output conductance at $&tail_vdsat V
+if tail_vdsat <= 0
+  echo Error: the tail replica gave no saturation voltage
+else
+  let tail_margin_mv = ($tail_vds - tail_vdsat) * 1e3
+  print tail_margin_mv
 end
 rusage time
 .endc

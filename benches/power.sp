@@ -1,13 +1,13 @@
 sorrel_trip supply power over 25 decisions, input alternating +-5 mV
 .include ../spice/sorrel_trip.spice
-.param vdd=3.3 vcm=1.05
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 .param tclk=40n tfirst=120n
 .param tstart='tfirst + 10 * tclk' tstop='tstart + 25 * tclk'
 .csparam vdd_c=vdd tfirst_c=tfirst tclk_c=tclk tstart_c=tstart tstop_c=tstop
 
 * supply ramp, bias from the same supply, clock
 vdd vdd 0 pwl(0 0 100n {vdd})
-iib vdd ibias 10u
+.include bias_source.inc
 vclk clksrc 0 pulse(0 {vdd} {tfirst - 0.1n} 0.2n 0.2n {tclk / 2 - 0.2n} {tclk})
 rclk clksrc clk 50
 

@@ -1,12 +1,12 @@
 sorrel_trip power-up: output common mode against vset, cycles 10 to 100, two starts, npn voltages throughout
 .include ../spice/sorrel_trip.spice
-.param vdd=3.3 vcm=1.05
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 .param tclk=40n tfirst=120n
 .param tover='tfirst + 100 * tclk - 20n' tstop='tfirst + 104 * tclk'
 
 * supply ramp, bias and clock
 vdd vdd 0 pwl(0 0 100n {vdd})
-iib vdd ibias 10u
+.include bias_source.inc
 vclk clksrc 0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clksrc clk 50
 

@@ -1,7 +1,9 @@
 * preamp with its CM loop broken at pgate and its bias loop at bgate; the deck loads pre_p and pre_n
 vdd vdd 0 {vdd}
-iib vdd ibias 10u
-vbgate bgate ibias dc 0 ac 0
+iib vdd ibias {ibias_ua * 1u}
+rib vdd ibias 20meg
+cib ibias 0 {cpin}
+vbgate bgate bdrv dc 0 ac 0
 vip ip 0 dc {vcm} ac 0.5
 vin in 0 dc {vcm} ac -0.5
 rip ip inp 1k
@@ -15,7 +17,7 @@ vrefb ref_b 0 {vdd}
 vsmp smp 0 {vdd}
 vsmpb smp_b 0 0
 
-xpre vdd 0 inp inn ibias pre_p pre_n pgate cmfb vset eq eq_b ref ref_b smp smp_b bgate preamp
+xpre vdd 0 inp inn ibias pre_p pre_n pgate cmfb vset eq eq_b ref ref_b smp smp_b bgate bdrv preamp
 cw_pre_p pre_p 0 3f
 cw_pre_n pre_n 0 3f
 cw_cmfb cmfb 0 2f
@@ -41,4 +43,7 @@ lcmfb cmfb_dc cmfb 1e11
 * 0.8 Gohm of the two C1 on cmfb. The op converges with ngspice's own gmin, which the transient benches
 * raise to 1e-11 (the op failed at tt with it), so the decks set it back.
 .option noopiter rshunt=1e9 gmin=1e-12
+* the pin, its cascode's gate stack and the loop node start the gmin steps near their levels; without it the
+* op failed at tt in the loop benches and in 4 of 18 pair runs at 8 and 12 uA
+.nodeset v(ibias)=2.1 v(xpre.vcg)=1.3 v(bdrv)=1.4
 .csparam vdd_c=vdd

@@ -1,7 +1,7 @@
 sorrel_trip preamp alone, input-referred noise, .noise estimate in the decision phase
 * ngspice runs a noise analysis on its sparse solver only, whatever the configuration chose
 .option sparse
-.param vdd=3.3 vcm=1.05
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 .include preamp_bias.inc
 
 * the strongarm's input pair and tail as kit devices, in reset: drains precharged to vdd, tail off

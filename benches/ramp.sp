@@ -1,13 +1,13 @@
 sorrel_trip ramp: -20 to +20 mV over 50 decisions, npn Vce and tail margin
 .include ../spice/sorrel_trip.spice
-.param vdd=3.3 vcm=1.05
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 * 50 decisions, 0.82 mV apart, 26 of them beyond 10 mV; 100 took twice the CPU time
 .param decisions=50
 .param tclk=40n tfirst=120n tramp0='tfirst+10*tclk' tramp1='tramp0+(decisions-1)*tclk'
 
 * supply ramp, bias and clock
 vdd vdd 0 pwl(0 0 100n {vdd})
-iib vdd ibias 10u
+.include bias_source.inc
 vclk clksrc 0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clksrc clk 50
 

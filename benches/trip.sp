@@ -1,6 +1,6 @@
 sorrel_trip trip point and its shift under supply ripple
 .include ../spice/sorrel_trip.spice
-.param vdd=3.3 vcm=1.05
+.param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 
 * schedule in decisions, decision k at the rising clock edge tfirst + (k - 1) tclk
 .param tclk=40n tfirst=120n
@@ -42,7 +42,7 @@ sorrel_trip trip point and its shift under supply ripple
 vsupply vdd_dc 0 pwl(0 0 100n {vdd})
 bripple vdd vdd_dc v = ramp1(time - t_on) * (1 - ramp1(time - t_off))
 + * ((1 - ramp1(time - t_inv)) * square(time, t0a) + ramp1(time - t_inv) * square(time, t0b))
-iib vdd ibias 10u
+.include bias_source.inc
 vclk clksrc 0 pulse(0 {vdd} {tfirst - 0.1n} 0.2n 0.2n {tclk / 2 - 0.2n} {tclk})
 rclk clksrc clk 50
 

@@ -1,6 +1,6 @@
 * sorrel_trip top cell
 .subckt sorrel_trip vdd vss inp inn clk ibias outp outn
-xpreamp vdd vss inp inn ibias pre_p pre_n cmfb cmfb vset eq eq_b ref ref_b smp smp_b ibias preamp
+xpreamp vdd vss inp inn ibias pre_p pre_n cmfb cmfb vset eq eq_b ref ref_b smp smp_b bloop bloop preamp
 xclkgen vdd vss clk lat eq eq_b ref ref_b smp smp_b clkgen
 xlatch vdd vss pre_p pre_n lat dp dn strongarm
 xsr vdd vss dp dn outp outn srlatch

@@ -62,3 +62,6 @@ T {smp_b} -115 150 0 0 0.2 0.2 {}
 B 5 -142.5 197.5 -137.5 202.5 {name=bgate dir=in}
 L 7 -140 200 -120 200 {}
 T {bgate} -115 190 0 0 0.2 0.2 {}
+B 5 137.5 -42.5 142.5 -37.5 {name=bdrv dir=out}
+L 7 140 -40 120 -40 {}
+T {bdrv} 115 -50 0 1 0.2 0.2 {}
