@@ -11,7 +11,11 @@ all: netlist layout
 	signoff sim signoff/sorrel_trip.toml ramp --corner tt
 	@grep -h '^decision' build/signoff/sorrel_trip.sim.ramp/spec/ramp/tt/run.log
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/stress/stress_measure.inc
+
+# the stress measurement that the powerup and trip benches include: every node and MOS gate of the comparator
+build/stress/stress_measure.inc: $(NETLISTS) spice/sorrel_trip.spice sorrel_trip/stress.py
+	python3 -m sorrel_trip.stress spice/sorrel_trip.spice $(NETLISTS) --out build/stress
 
 # schematics and symbols are typed out from the listings, and committed, so make must keep them
 .PRECIOUS: xschem/%.sch xschem/%.sym
@@ -52,8 +56,23 @@ test: pytest signoff
 pytest: netlist layout
 	python3 -m pytest -q tests
 
+# the configurations side by side, each with its own log, printed whole and then with its verdict
 signoff: netlist layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/signoff && rm -f build/signoff/*.status
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff/$$name.log; \
+	  test "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "verdict of $$config: $$(tail -n 1 build/signoff/$$name.log) (exit $$(cat build/signoff/$$name.status 2>/dev/null))"; \
+	done; \
+	exit $$status
 
 # outside CI: the crossings of process, supply, temperature and passives (design review section 5), each
 # run's figures and table kept in doc/crossings/

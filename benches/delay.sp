@@ -244,6 +244,8 @@ let trip_mv = trip * 1e3
 let above_mv = (trip + above) * 1e3
 let below_mv = (trip + below) * 1e3
 let hysteresis_mv = abs(below - above) * 1e3
+* the mean of the two approaches resolves the nominal trip point to 10 uV, the coarse search to 40 uV
+let trip_abs_mv = abs(trip + (above + below) / 2) * 1e3
 echo trip point $&trip_mv mV: $&below_mv mV after decisions below it and $&above_mv mV after decisions above it
 let search_edge = 2 * search - 2 * search / 2^search_steps_c
 let hysteresis_edge = 2 * hysteresis_step - 2 * hysteresis_step / 2^hysteresis_steps_c
@@ -273,6 +275,7 @@ if void = 0
   print tcv_ns
   print hysteresis_mv
   print clock_gap_ns
+  print trip_abs_mv
 end
 rusage time
 .endc

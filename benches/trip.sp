@@ -5,12 +5,12 @@ sorrel_trip trip point and its shift under supply ripple
 * schedule in decisions, decision k at the rising clock edge tfirst + (k - 1) tclk
 .param tclk=40n tfirst=120n
 * the searches start near the trip point to keep the run short (design review R4): the offset search
-* covers +-10.2 mV, over five sigma at every corner, in 10 uV steps, and each ripple search +-0.6 mV, over
-* the stretch limit of 0.5 mV, in 40 uV steps. A larger figure voids the run, so it can fail unmeasured but
+* covers +-10.2 mV, over five sigma at every corner, in 10 uV steps, and each ripple search +-0.62 mV, over
+* the stretch limit of 0.5 mV, in 20 uV steps. A larger figure voids the run, so it can fail unmeasured but
 * never pass unseen. The offset search starts at decision 10, once the loop has settled from power-up: the
 * search after the ripple, which holds it to 20 uV, voided 12 of 60 runs that started at decision 3 and 1
 * of 60 that started at decision 6.
-.param coarse_start=10 coarse_steps=10 fine_steps=4 ripple_settle=3
+.param coarse_start=10 coarse_steps=10 fine_steps=5 ripple_settle=3
 .param ripple_on='coarse_start + coarse_steps' set_a='ripple_on + ripple_settle'
 .param set_b='set_a + 5 * fine_steps + ripple_settle'
 .param ripple_end='set_b + 5 * fine_steps - 1'
@@ -59,6 +59,12 @@ con outn 0 50f
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) v(xdut.lat) v(xdut.dp) v(xdut.dn)
+.include ../build/stress/stress_save.inc
+set stress_beyond_v = 0
+set stress_gate_v = 0
+set stress_vdd_peak = 0
+set stress_beyond_node = none
+set stress_gate_device = none
 let coarse = 5.12m
 let fine = 0.32m
 let trip = 0
@@ -178,6 +184,15 @@ while k <= last_decision_c
   end
   let k = k + 1
 end
+
+* device stress from the end of the supply ramp
+let stress_from = 100n
+.include ../build/stress/stress_measure.inc
+let rail_excursion_v = $stress_beyond_v
+let gate_over_supply = $stress_gate_v / $stress_vdd_peak
+echo largest excursion beyond a rail: $stress_beyond_node
+echo largest gate voltage: $stress_gate_device, over a supply peak of $stress_vdd_peak V
+print rail_excursion_v gate_over_supply
 
 * a search that ends within its last step of its range's edge never crossed the trip point
 let coarse_edge = 2 * coarse - 2 * coarse / 2^coarse_steps_c

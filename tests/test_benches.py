@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sorrel_trip import stress
+
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
 INCLUDE = ".include ../spice/sorrel_trip.spice"
@@ -18,12 +20,25 @@ def run_bench(tmp_path, bench, standin=STANDIN, source=None, **params):
     text = (source or ROOT / "benches" / f"{bench}.sp").read_text()
     assert INCLUDE in text
     text = text.replace(INCLUDE, f".include {standin}")
+    text = text.replace(".include bias_source.inc", f".include {ROOT / 'benches' / 'bias_source.inc'}")
+    text = stress_on_outputs(tmp_path, text)
     settings = " ".join(f"{key}={value}" for key, value in params.items())
     text, count = re.subn(r"^(xdut .* sorrel_trip)$", rf"\1 {settings}", text, flags=re.M)
     assert count == 1
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(text)
     return simulate(deck)
+
+
+def stress_on_outputs(tmp_path, text):
+    """The stress measurement of the real cells names their inner nodes, so a stand-in run judges its two
+    outputs alone (tests/test_stress.py covers the measurement)."""
+    save, measure = stress.includes({"v(outp)": "outp", "v(outn)": "outn"}, {("v(outn)", "v(outp)"): "outputs"})
+    for name, lines in (("stress_save.inc", save), ("stress_measure.inc", measure)):
+        (tmp_path / name).write_text(lines)
+        text = text.replace(f".include ../build/stress/{name}", f".include {tmp_path / name}")
+    assert "build/stress" not in text
+    return text
 
 
 def simulate(deck):
@@ -61,7 +76,7 @@ def test_trip_finds_a_known_offset_and_shift(tmp_path):
     assert not errors(output)
     assert figures["offset_mv"] == pytest.approx(3.21, abs=0.011)
     # 50 mV of ripple at the sampling instant times 0.008, found within the ripple searches' last step of 40 uV
-    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.041)
+    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.021)
 
 
 @pytest.mark.parametrize("up, down", [(0.008, 0.004), (0.004, 0.008)])
@@ -70,7 +85,7 @@ def test_trip_reports_the_larger_shift_in_either_order(tmp_path, up, down):
     assert not errors(output)
     assert figures["offset_mv"] == pytest.approx(-1.5, abs=0.011)
     # the other polarity gives 0.2 mV
-    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.041)
+    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.021)
 
 
 def test_trip_voids_a_swapped_output(tmp_path):
@@ -97,8 +112,8 @@ def test_trip_fails_without_a_comparator(tmp_path):
     assert "offset_mv" not in figures and "shift_mv" not in figures
 
 
-# The trip point is searched in cycles 10 to 19 and again in cycles 68 to 71, about 2.1 us later.
-@pytest.mark.parametrize("drift, moved", [("0", 0), ("-25u", -0.052), ("25u", 0.052)])
+# The trip point is searched in cycles 10 to 19 and again in cycles 78 to 81, about 2.5 us later.
+@pytest.mark.parametrize("drift, moved", [("0", 0), ("-15u", -0.037), ("15u", 0.037)])
 def test_trip_voids_a_trip_point_that_drifts(tmp_path, drift, moved):
     figures, output = run_bench(tmp_path, "trip", offset="1.3m", drift=drift)
     before, after = trip_points(output)
@@ -159,18 +174,19 @@ def test_delay_counts_from_the_clock_pin(tmp_path):
     assert figures["tcv_ns"] == pytest.approx(2.625, abs=0.03)
 
 
-@pytest.mark.parametrize("offset", ["0.7m", "-3.3m"])
+@pytest.mark.parametrize("offset", ["0.7m", "-3.3m", "0.07m", "-0.13m"])
 def test_delay_finds_the_trip_point(tmp_path, offset):
     figures, output = run_bench(tmp_path, "delay", offset=offset)
     assert not errors(output)
-    # 8 steps from 5.12 mV end within 40 uV
+    # 8 steps from 5.12 mV end within 40 uV, and the mean of the two approaches within 10 uV
     assert figures["trip_mv"] == pytest.approx(float(offset.rstrip("m")), abs=0.041)
+    assert figures["trip_abs_mv"] == pytest.approx(abs(float(offset.rstrip("m"))), abs=0.011)
 
 
 @pytest.mark.parametrize("params", [dict(offset="12m"), dict(offset="0.7m", swap=1)])
 def test_delay_voids_a_search_that_never_crosses(tmp_path, params):
     figures, output = run_bench(tmp_path, "delay", **params)
-    assert voided(figures, output, "trip_mv", "tcv_ns", "hysteresis_mv", "clock_gap_ns")
+    assert voided(figures, output, "trip_mv", "tcv_ns", "hysteresis_mv", "clock_gap_ns", "trip_abs_mv")
     assert any("edge of its range" in line for line in errors(output))
 
 
@@ -347,12 +363,12 @@ def unity_margins(loop):
     return [180 + phase[j] for j in crossing]
 
 
-def run_biasloop(tmp_path, sign, gain, p1, p2, f0, qz, qp):
-    # The stand-in's empty bias loop becomes sign times the loop above, from bgate into ibias through 50 kohm:
+def run_biasloop(tmp_path, sign, gain, p1, p2, f0, qz, qp, rpin=None):
+    # The stand-in's empty bias loop becomes sign times the loop above, from bgate into bdrv through 50 kohm:
     # two buffered RC poles, then the biquad as 1 + (qp / qz - 1) times the voltage on R of a series RLC.
     capacitance = 1e-12
     inductance = 1 / ((2 * np.pi * f0) ** 2 * capacitance)
-    loop = (".subckt bias_loop ibias bgate vss\n"
+    loop = (".subckt bias_loop bdrv bgate vss\n"
             "e1 a vss bgate vss 1\n"
             f"r1 a b {1 / (2 * np.pi * p1 * capacitance):.9e}\n"
             f"c1 b vss {capacitance}\n"
@@ -364,7 +380,7 @@ def run_biasloop(tmp_path, sign, gain, p1, p2, f0, qz, qp):
             f"lq f g {inductance:.9e}\n"
             f"cq g vss {capacitance}\n"
             f"eout out vss vol='v(d, vss) + {qp / qz - 1:.9e} * v(e, f)'\n"
-            f"gloop ibias vss out vss {sign * gain / 50e3:.9e}\n"
+            f"gloop bdrv vss out vss {sign * gain / 50e3:.9e}\n"
             "cgate bgate vss 1f\n"
             ".ends bias_loop\n")
     standin = (ROOT / "tests" / "cases" / "cm_loop_standin.spice").read_text()
@@ -377,6 +393,9 @@ def run_biasloop(tmp_path, sign, gain, p1, p2, f0, qz, qp):
     deck = tmp_path / "biasloop.sp"
     deck.write_text(deck.read_text().replace(".include preamp_bias.inc",
                                              f".include {tmp_path / 'standin.spice'}\n.include preamp_bias.inc"))
+    if rpin:
+        bias = tmp_path / "preamp_bias.inc"
+        bias.write_text(re.sub(r"^(xpre .* preamp)$", rf"\1 rpin={rpin}", bias.read_text(), flags=re.M))
     return simulate(deck)
 
 
@@ -389,6 +408,36 @@ def test_biasloop_takes_the_worst_of_three_crossings(tmp_path, shape, worst):
     assert len(margins) == 3
     assert min(margins) == margins[worst] and max(margins) > min(margins) + 20
     figures, output = run_biasloop(tmp_path, 1, **shape)
+    assert not errors(output)
+    assert figures["phase_margin_deg"] == pytest.approx(margins[worst], abs=1)
+
+
+def pin_loop_margins(shape, rpin):
+    """The margin at each pin capacitance that the bench sweeps, when the pin reaches the driver through rpin
+    and carries the bias source's 20 Mohm beside its capacitance."""
+    margins = []
+    for capacitance in (0, 0.1e-12, 0.2e-12, 0.5e-12, 1e-12):
+        def loop(frequency):
+            s = 2j * np.pi * frequency
+            pin = rpin + 1 / (1 / 20e6 + s * capacitance)
+            driver = 1 / (1 / 50e3 + 1 / pin)
+            # bias_loop() holds the 1 fF pole against 50 kohm, so the driver's impedance enters as a ratio
+            return bias_loop(frequency, **shape) * driver / 50e3 * (1 + s * 1e-15 * 50e3) / (1 + s * 1e-15 * driver)
+        crossings = unity_margins(loop)
+        assert len(crossings) == 1
+        margins.append(crossings[0])
+    return margins
+
+
+@pytest.mark.parametrize("gain, rpin, worst", [
+    (30, 10e3, 4),     # the pin's lag grows with its capacitance: the last is the worst
+    (100, 100e3, 2),   # lag, then lead as the pin's capacitance shorts rpin: 0.2 pF is the worst
+])
+def test_biasloop_takes_the_worst_pin_capacitance(tmp_path, gain, rpin, worst):
+    shape = dict(gain=gain, p1=1e5, p2=1e9, f0=1e9, qz=1, qp=1)
+    margins = pin_loop_margins(shape, rpin)
+    assert min(margins) == margins[worst] and max(margins) > min(margins) + 5
+    figures, output = run_biasloop(tmp_path, 1, rpin=rpin, **shape)
     assert not errors(output)
     assert figures["phase_margin_deg"] == pytest.approx(margins[worst], abs=1)
 
@@ -539,6 +588,25 @@ def test_pair_fails_without_the_pair_nodes(tmp_path):
     garbled.write_text(standin.replace("vcs1 cs1 vss {cs1}\n", ""))
     figures, output = run_pair(tmp_path, standin=garbled)
     assert voided(figures, output, "margin_mv")
+
+
+@pytest.mark.parametrize("e2", [0.3, 0.5])
+def test_pair_tail_margin(tmp_path, e2):
+    """The stand-in's tail gate sits at replica_vdsat's 0.65 V; the margin follows its drain e2."""
+    vdsat = replica_vdsat(tmp_path)
+    figures, output = run_pair(tmp_path, e2=e2)
+    assert not errors(output)
+    # within one 5 mV step of the bench's sweep
+    assert figures["tail_margin_mv"] == pytest.approx((e2 - vdsat) * 1e3, abs=5)
+
+
+def test_pair_fails_without_the_tail_gate(tmp_path):
+    standin = (ROOT / "tests" / "cases" / "cm_loop_standin.spice").read_text()
+    assert "vnbias nbias vss 0.65\n" in standin
+    garbled = tmp_path / "no_tail.spice"
+    garbled.write_text(standin.replace("vnbias nbias vss 0.65\n", ""))
+    figures, output = run_pair(tmp_path, standin=garbled)
+    assert voided(figures, output, "tail_margin_mv")
 
 
 def test_pair_fails_at_an_operating_point_off_vset(tmp_path):
