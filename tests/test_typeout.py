@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "xschem"))
 import typeout  # noqa: E402
 
-CELLS = ["preamp", "clkgen", "strongarm", "srlatch"]
+CELLS = ["preamp", "strongarm", "srlatch"]
 
 
 def areas(text):
@@ -97,3 +97,20 @@ def test_netlist_matches_listing(cell):
             for key in ("w", "l"):
                 assert f"{key}={dict(w.split('=') for w in words[6:])[key]}" in line
     assert count == len(lines)
+
+
+def test_drawn_clkgen_netlist():
+    """The drawn clock generator keeps its ports and gives every device a rated length and its junctions."""
+    netlist = ROOT / "build" / "xschem" / "clkgen.spice"
+    assert netlist.exists(), "run make netlist first"
+    text = netlist.read_text()
+    header = next(line for line in text.splitlines() if line.startswith("**.subckt"))
+    assert header.split()[2:] == ["vdd", "vss", "clk", "lat", "eq", "eq_b", "ref", "ref_b", "smp", "smp_b"]
+    devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
+    assert len(devices) == 42
+    rated = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
+    for words in devices:
+        params = dict(word.split("=") for word in words[6:])
+        assert typeout.um(params["l"]) >= rated[words[5]], words[0]
+        width = typeout.um(params["w"])
+        assert areas(" ".join(words)) == pytest.approx(areas(typeout.junctions(width, 1)), rel=1e-3), words[0]

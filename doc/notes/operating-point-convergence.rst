@@ -31,3 +31,9 @@ Attempts, each on the failing runs' own decks:
    passives slow. benches/preamp_bias.inc sets gmin back to ngspice's 1e-12
    for its decks; with it every op converged at the three corners and the
    six crossings.
+5. With the pin cascode (design note "The bias pin's capacitance in the bias
+   loop"), the op failed at tt in biasloop and cmloop and in 4 of 18 pair
+   runs at 8 and 12 uA: with the cascode off, the 10 uA of the bias source
+   had only rshunt and the 20 Mohm to flow into. A nodeset on the pin, vcg
+   and bdrv near their levels let every op converge at the three corners, at
+   vcm 0.7 and 1.4 V and at 8, 10 and 12 uA.

@@ -14,14 +14,15 @@ reset phase. It matches the load current to the tail current and sets the
 common mode that the latch sees.
 
 ```
-                 +--------------------------- preamp ----------------------------+
- inp --1k------->| PMOS pair -> rppd loads -> npn pair -> NMOS cascodes -> pre_p  |--> strongarm --> srlatch --> outp
- inn --1k------->|  I1 = 2 (Vbe + V0) / R_L    tail from ibias   PMOS loads  pre_n |      ^  dp, dn   (buffered
-                 |  output clamp, base clamp, vset = vdd - 0.95 V                  |      |            NAND latch) --> outn
-                 |  SC CMFB: C1 senses outputs; C2 refreshed (ref), charged (smp)  |      |
-                 +------------------------------------^----------------------------+      |
- clk ---------------------------> clkgen: ref, smp, eq and complements, lat -------------+
- ibias (10 uA into the pin)
+  source side   :  sorrel_trip
+                :       +---------------------------- preamp -----------------------------+
+ vp --[1k]--> inp ----->| PMOS pair -> rppd loads -> npn pair -> NMOS cascodes -> pre_p   |--> strongarm --> srlatch --> outp
+ vn --[1k]--> inn ----->|  I1 = 2 (Vbe + V0) / R_L    tail from ibias   PMOS loads   pre_n  |      ^  dp, dn   (buffered
+                :       |  output clamp, base clamp, vset = vdd - 0.95 V                    |      |            NAND latch) --> outn
+                :       |  SC CMFB: C1 senses outputs; C2 refreshed (ref), charged (smp)    |      |
+ 10 uA --> ibias ------>|  pin cascode MPK, bias loop, start-up                             |      |
+                :       +------------------------------------^------------------------------+      |
+ clk ---------> clk ------------------> clkgen: ref, smp, eq and complements, lat ------------------+
 ```
 
 The clock is low for the reset phase and high for the decision phase. At the
@@ -36,7 +37,7 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 | vdd, vss | supply | 3.0 to 3.6 V |
 | inp, inn | input | differential input, common mode 0.7 to 1.4 V |
 | clk | input | 25 MHz clock, low for reset, high for decision |
-| ibias | input | 10 uA sunk into the pin |
+| ibias | input | 10 uA, within 8 to 12 uA, sunk into the pin from a source on vdd |
 | outp, outn | output | decision, outp high when inp is above inn, held for a full period |
 
 ## Results

@@ -10,14 +10,15 @@ supply, from -40 to 125 C, at 25 MHz, for input common mode from 0.7 to
 ## Block diagram
 
 ```
-                 +--------------------------- preamp ----------------------------+
- inp --1k------->| PMOS pair -> rppd loads -> npn pair -> NMOS cascodes -> pre_p  |--> strongarm --> srlatch --> outp
- inn --1k------->|  I1 = 2 (Vbe + V0) / R_L    tail from ibias   PMOS loads  pre_n |      ^  dp, dn   (buffered
-                 |  output clamp, base clamp, vset = vdd - 0.95 V                  |      |            NAND latch) --> outn
-                 |  SC CMFB: C1 senses outputs; C2 refreshed (ref), charged (smp)  |      |
-                 +------------------------------------^----------------------------+      |
- clk ---------------------------> clkgen: ref, smp, eq and complements, lat -------------+
- ibias (10 uA into the pin)
+  source side   :  sorrel_trip
+                :       +---------------------------- preamp -----------------------------+
+ vp --[1k]--> inp ----->| PMOS pair -> rppd loads -> npn pair -> NMOS cascodes -> pre_p   |--> strongarm --> srlatch --> outp
+ vn --[1k]--> inn ----->|  I1 = 2 (Vbe + V0) / R_L    tail from ibias   PMOS loads   pre_n  |      ^  dp, dn   (buffered
+                :       |  output clamp, base clamp, vset = vdd - 0.95 V                    |      |            NAND latch) --> outn
+                :       |  SC CMFB: C1 senses outputs; C2 refreshed (ref), charged (smp)    |      |
+ 10 uA --> ibias ------>|  pin cascode MPK, bias loop, start-up                             |      |
+                :       +------------------------------------^------------------------------+      |
+ clk ---------> clk ------------------> clkgen: ref, smp, eq and complements, lat ------------------+
 ```
 
 The preamp's first stage is a PMOS pair on rppd loads, whose current tracks
@@ -36,7 +37,7 @@ clkgen, strongarm and srlatch are schematics.
 | vdd, vss | supply | 3.0 to 3.6 V, ground |
 | inp, inn | input | compared signal and reference, common mode 0.7 to 1.4 V, 0 V to vdd without damage |
 | clk | input | 25 MHz, 0 V to vdd, 50 % duty, low for reset, high for decision |
-| ibias | input | 10 uA sunk by the IP from a current source on vdd |
+| ibias | input | 10 uA, within 8 to 12 uA, sunk by the IP from a current source on vdd; the pin sits at 1.4 to 1.9 V, and the source may carry up to 1 pF |
 | outp, outn | output | outp high when inp is above inn at the rising clk edge, held until the next decision, 50 fF each |
 
 ## Operation
@@ -54,8 +55,9 @@ top of the level it held under eq, and the strongArm then regenerates from
 the difference it sees. The SR latch takes the decision and outp and outn
 hold it until the next rising edge. At the falling edge lat falls, eq closes,
 smp opens and ref closes, in that order. After the latch has fired the
-second-stage outputs run apart until an anti-parallel NMOS clamp holds them
-at 0.6 to 0.9 V differential.
+second-stage outputs run apart until an output clamp, two npn base-collector
+diodes across the outputs (QO1, QO2), holds them at 0.6 to 0.9 V
+differential.
 
 ## Timing
 
