@@ -244,8 +244,9 @@ let trip_mv = trip * 1e3
 let above_mv = (trip + above) * 1e3
 let below_mv = (trip + below) * 1e3
 let hysteresis_mv = abs(below - above) * 1e3
-* the mean of the two approaches resolves the nominal trip point to 10 uV, the coarse search to 40 uV
-let trip_abs_mv = abs(trip + (above + below) / 2) * 1e3
+* the mean of the two approaches resolves the nominal trip point to 10 uV, the coarse search to 40 uV;
+* rounded to 0.1 uV, so that a sum of steps that cancels reads 0 and not its rounding error
+let trip_abs_mv = floor(abs(trip + (above + below) / 2) * 1e7 + 0.5) / 1e4
 echo trip point $&trip_mv mV: $&below_mv mV after decisions below it and $&above_mv mV after decisions above it
 let search_edge = 2 * search - 2 * search / 2^search_steps_c
 let hysteresis_edge = 2 * hysteresis_step - 2 * hysteresis_step / 2^hysteresis_steps_c

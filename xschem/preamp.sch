@@ -380,27 +380,27 @@ T {C2 = 3 C1, since 0.8 pF of load gates on cmfb slows the charge sharing} 1480 
 C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=C2B model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 2370 0 0 {name=l233 lab=x2b}
 C {devices/lab_pin.sym} 2100 2430 0 0 {name=l234 lab=y2b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2400 0 0 {name=MCX1 l=2.2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2820 2370 0 1 {name=l235 lab=vss}
-C {devices/lab_pin.sym} 2780 2400 0 0 {name=l236 lab=x2a}
-C {devices/lab_pin.sym} 2820 2430 0 1 {name=l237 lab=vss}
-C {devices/lab_pin.sym} 2820 2400 0 1 {name=l238 lab=vss}
-T {20 fF a plate: with ref and smp both open C2 floats, and the switch edges kicked its plates 0.5 V above vdd} 2880 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 2400 0 0 {name=MCX2 l=2.2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 3520 2370 0 1 {name=l239 lab=vss}
-C {devices/lab_pin.sym} 3480 2400 0 0 {name=l240 lab=y2a}
-C {devices/lab_pin.sym} 3520 2430 0 1 {name=l241 lab=vss}
-C {devices/lab_pin.sym} 3520 2400 0 1 {name=l242 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2400 0 0 {name=MCX3 l=2.2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 4220 2370 0 1 {name=l243 lab=vss}
-C {devices/lab_pin.sym} 4180 2400 0 0 {name=l244 lab=x2b}
-C {devices/lab_pin.sym} 4220 2430 0 1 {name=l245 lab=vss}
-C {devices/lab_pin.sym} 4220 2400 0 1 {name=l246 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 2400 0 0 {name=MCX4 l=2.2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 4920 2370 0 1 {name=l247 lab=vss}
-C {devices/lab_pin.sym} 4880 2400 0 0 {name=l248 lab=y2b}
-C {devices/lab_pin.sym} 4920 2430 0 1 {name=l249 lab=vss}
-C {devices/lab_pin.sym} 4920 2400 0 1 {name=l250 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2400 0 0 {name=MCX1 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 2820 2430 0 1 {name=l235 lab=x2a}
+C {devices/lab_pin.sym} 2780 2400 0 0 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 2820 2370 0 1 {name=l237 lab=x2a}
+C {devices/lab_pin.sym} 2820 2400 0 1 {name=l238 lab=vdd}
+T {20 fF a plate to vss, its channel held on by the plate's 2 to 3 V: with ref and smp both open C2 floats, and the switch edges kicked its plates 0.5 V above vdd} 2880 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 2400 0 0 {name=MCX2 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 3520 2430 0 1 {name=l239 lab=y2a}
+C {devices/lab_pin.sym} 3480 2400 0 0 {name=l240 lab=vss}
+C {devices/lab_pin.sym} 3520 2370 0 1 {name=l241 lab=y2a}
+C {devices/lab_pin.sym} 3520 2400 0 1 {name=l242 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 2400 0 0 {name=MCX3 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 4220 2430 0 1 {name=l243 lab=x2b}
+C {devices/lab_pin.sym} 4180 2400 0 0 {name=l244 lab=vss}
+C {devices/lab_pin.sym} 4220 2370 0 1 {name=l245 lab=x2b}
+C {devices/lab_pin.sym} 4220 2400 0 1 {name=l246 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 2400 0 0 {name=MCX4 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 4920 2430 0 1 {name=l247 lab=y2b}
+C {devices/lab_pin.sym} 4880 2400 0 0 {name=l248 lab=vss}
+C {devices/lab_pin.sym} 4920 2370 0 1 {name=l249 lab=y2b}
+C {devices/lab_pin.sym} 4920 2400 0 1 {name=l250 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 2400 0 0 {name=MPRA l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 5620 2430 0 1 {name=l251 lab=outp}
 C {devices/lab_pin.sym} 5580 2400 0 0 {name=l252 lab=ref_b}

@@ -113,7 +113,8 @@ prints. `.ci/run` installs what the build and the tests use and calls
 | Folder | Contents |
 |---|---|
 | xschem/ | the four leaf cells and their symbols |
-| xschem/src/ | listings from which xschem/typeout.py types out the four cells |
+| xschem/src/ | listings from which xschem/typeout.py types out the preamp, strongarm and srlatch |
+| xschem/draft/ | the drafting script that first placed clkgen's schematic |
 | spice/ | sorrel_trip.spice, the hand-written top cell |
 | layout/ | preamp.tcl, the Magic script that draws the preamp; devices.py, which draws its kit PCells; plot.py |
 | benches/ | one ngspice deck for each bench; model.py, the model bench's command, and its block decks model_*.sp |
@@ -127,17 +128,34 @@ prints. `.ci/run` installs what the build and the tests use and calls
 
 layout/preamp.tcl draws the preamp in Magic by explicit coordinates: kit
 PCells drawn one at a time by KLayout (layout/devices.py) and npn13G2 from the
-kit's GDS, in three rows with metal3 risers to metal4 tracks and metal5 spines.
-The PMOS input pair is ABBA in its own well on cs1 between dummies, the npn
-pair ABBA between dummy npn, the rppd loads interdigitated with R_B between
-dummies, C1 and C2 point-symmetric inside a ring of dummy capacitors, and a
-substrate tie ring surrounds the cell. `make layout` writes
-build/layout/preamp.gds, which is not committed; doc/preamp_layout.png is
-its plot. signoff/preamp.toml holds the preamp to DRC and LVS, its noise row
-and LU.b and the wide-metal spacing rules, which sorrel_trip/rules.py measures
-on the GDS, and plants a layout fault (tests/faults/tie_strip_missing.patch).
-Since the mirrors went to L = 1 um the nmos row has room to spare; the cell
-has not been compacted.
+kit's GDS, in three rows with metal3 risers to metal4 tracks and metal5
+spines. The PMOS input pair is ABBA in its own well on cs1 between dummies,
+and the pin's cascode MPK has an n-well of its own on ibias. The npn pair is
+ABBA with a dummy npn beside each device, and the npn row lies just under its
+channel, so that its risers are short. The rppd loads and R_B are
+common-centroid between dummies, with b1 and b2 on the loads' top ends and the
+other ends joined below the row. C1, C2, COP and CON sit inside a ring of
+dummy capacitors, and a substrate tie ring surrounds the cell. `make layout`
+writes build/layout/preamp.gds, which is not committed; doc/preamp_layout.png
+is its plot.
+
+The halves of each differential pair (b1 and b2, c1 and c2, outp and outn, x2a
+and x2b, y2a and y2b) are mirror images. The clamps, the cascodes with their
+bleeds, the loads ML1 and ML2 and the equalizer's nmos are mirrored about axes
+of their own. The CMFB switches, their dummies, MEP and the capacitor array
+are mirrored about x = 178 um, with MEP on the axis and MDR7 drawn in two
+halves. In each channel a pair's two tracks lie side by side between vss
+shield tracks and have the same extent, and the risers and spines of either
+half reach the farther of the two tracks, so that both halves meet the same
+neighbours. The tracks of b and of the outputs are one slot from their
+neighbours, because their capacitance sets the comparator's hysteresis (design
+note "Offset and hysteresis from the preamp's routing").
+
+signoff/preamp.toml holds the preamp to DRC and LVS, its noise row and LU.b
+and the wide-metal spacing rules, which sorrel_trip/rules.py measures on the
+GDS, and plants a layout fault (tests/faults/tie_strip_missing.patch). The
+nmos row and the lower part of the npn row have room to spare; the cell has
+not been compacted.
 
 pytest runs every bench deck on behavioural stand-ins of the comparator and of
 the preamp's common-mode loop (tests/cases/), whose offset, ripple coupling,
@@ -145,6 +163,9 @@ delay, common-mode error, loop gain, noise and supply current are known, and
 checks each printed figure against that answer, including a swapped output,
 clock edges out of order and a loop of the wrong sign.
 
-The top cell is hand-written. All four leaf schematics are typed out from
-their listings by xschem/typeout.py, whose tests check that the committed
-schematics are current and that xschem's netlists carry every listed device.
+The top cell is hand-written. The clock generator (xschem/clkgen.sch) is drawn
+as gates with each device's sizing reason beside it. xschem/draft/clkgen.py
+placed it, xschem labelled its wires, and the schematic is edited as such
+since. The other leaf schematics are typed out from their listings by
+xschem/typeout.py, whose tests check that the committed schematics are
+current and that xschem's netlists carry every listed device.
