@@ -31,7 +31,7 @@ proc place {cell x y} {
 
 # rows and channels
 # Every terminal rises on metal3 to its net's metal4 track in the channel above its row. Spines on metal5
-# join a net's tracks in several channels, and drops on metal5 bring the capacitors down to the top channel.
+# join a net's tracks in several channels, and drops on metal5 bring the capacitors to a channel.
 # A net named again in a channel is a shield: a track on it from the net's leftmost spine to past its
 # neighbours' ends. A "-" leaves its slot empty.
 
@@ -84,10 +84,17 @@ proc spine {net x} { lappend ::spines [list $x $net] }
 
 proc drop {net x y channel} {
     set bottom [track_y $channel $net]
-    rect m5 [expr {$x - 0.15}] [expr {[reach $channel $net min] - 0.2}] [expr {$x + 0.15}] $y
+    set end [expr {$y > $bottom ? [reach $channel $net min] - 0.2 : [reach $channel $net max] + 0.2}]
+    rect m5 [expr {$x - 0.15}] $end [expr {$x + 0.15}] $y
     square via4 $x $bottom 0.1
     lappend ::extent($channel,$net) $x
     lappend ::drops [list $x $net]
+}
+
+# a track carried on to x with nothing joined there
+proc extend {net x channel} {
+    track_y $channel $net
+    lappend ::extent($channel,$net) $x
 }
 
 proc pin {net channel} {
@@ -374,31 +381,30 @@ proc apart {where verticals distance} {
 # the pair's axis, so that each half meets the same neighbours.
 
 row r1 5.0 c1
-channel c1 26.5 {vss nbias e2 bdrv bgate pb nbr vdd vcg nv1}
+channel c1 26.5 {vss nbias e2 bdrv bgate pb nbr vdd vcg st}
 row r2 34.5 c2
 channel c2 75.2 {vss c1 c2 vss - b1 - b2 - vss - outp - outn - vss vdd e2 nq nf nr0 r0a r0b ncr vset va vcas ng pg vbrep vrg nbr nbias bdrv nz}
 row r3 101.0 c3
 channel c3 114.6 {vss - outp - outn - vss x2a y2a y2b x2b vss - b1 - b2 - vss inp inn vss cmfb pgate vset vbrep ref ref_b smp smp_b eq eq_b vdd pb ng pg cs1 vcas va vrg nz vcg ibias bdrv}
 
-ring 0 0 233.5 223.0
-tap r1 ptap vss 0.35 233.15
+ring 0 0 242.5 223.0
+tap r1 ptap vss 0.35 242.15
 # a second strip above the nmos row, so that no N+ of its 20 um fingers lies over 11 um from a tie (LU.b)
 row r1top 27.7 c1
-tap r1top ptap vss 0.35 233.15
+tap r1top ptap vss 0.35 242.15
 tap r2 ptap vss 172.2 225.6 225.2
 well r3 3.0 26.88 10
 tap r3 ntap cs1 3.62 26.26
-well r3 28.88 206.1 12.5
-tap r3 ntap vdd 29.5 205.48
-tap r3 ptap vss 208.2 217.8 208.95 217.09
-well r3 219.9 224.2 10
-tap r3 ntap ibias 220.52 223.58
+well r3 28.88 216.65 12.5
+tap r3 ntap vdd 29.5 216.03
+tap r3 ptap vss 218.75 228.35 219.5 227.64
+well r3 230.45 234.75 10
+tap r3 ntap ibias 231.07 234.13
 
 # bias mirrors, and the pin's cascode in its own well on ibias
-mos r3 MPK pmos_w20_l1_ng2 220.52 bdrv vcg ibias
+mos r3 MPK pmos_w20_l1_ng2 231.07 bdrv vcg ibias
 mos r3 MPV pmos_w2p5_l2_ng1 111.32 vcg pb vdd
-mos r1 MV1 nmos_w16_l1_ng2 148.5 vcg vcg nv1
-mos r1 MV2 nmos_w40_l1_ng4 141.0 nv1 nv1 vss
+mos r1 MV1 nmos_w2_l3_ng1 141.0 vcg vcg vss
 mos r1 MCG nmos_w20_l10_ng2 118.0 vss vcg vss
 mos r1 MB2 nmos_w40_l1_ng4 164.28 pb nbias vss
 mos r1 MB0 nmos_w40_l1_ng4 183.6 bdrv nbias vss
@@ -410,6 +416,14 @@ topvia 96 143 96 140.2
 drop nz 96 140.4 c3
 drop vss 106 141.5 c3
 mos r3 MPB0 pmos_w10_l2_ng2 57.2 pb pb vdd
+
+# start-up beside MB0, its capacitor in the nmos row, so that st stays in the row's own channel
+mos r1 MST nmos_w40_l1_ng4 191.5 st nbias vss
+mos r1 MSU nmos_w1_l1_ng1 199.5 vdd st bdrv
+mim cmim_w8p2_l8p2 208.5 14
+topvia 206.5 16 206.5 21
+drop st 206.5 21 c1
+drop vdd 210.5 18.5 c1
 
 # Vbe/R generator
 mos r3 MPQ pmos_w25_l2_ng2 51.14 ng pb vdd
@@ -444,8 +458,8 @@ npn r2 QK2 64.5 b1 b2 b2 flip
 
 # second stage: Q1 and Q2 ABBA with a dummy beside each, the loads mirrored about their shared gate, the
 # cascodes and bleeds mirrored 1.4 um apart so that their thick-oxide areas keep the 0.86 um space (TGO.e)
-mos r3 ML1 pmos_w40_l2_ng4 130.06 outp pgate vdd
-mos r3 ML2 pmos_w40_l2_ng4 140.68 outn pgate vdd flip
+mos r3 ML1 pmos_w40_l2_ng4 118.47 outp pgate vdd
+mos r3 ML2 pmos_w40_l2_ng4 129.09 outn pgate vdd flip
 mos r2 MK1 nmos_w8_l1_ng1 172.7 c1 nbias vss
 mos r2 MC1 nmos_w10_l0p6_ng2 175.78 outp vcas c1
 mos r2 MC2 nmos_w10_l0p6_ng2 179.44 outn vcas c2 flip
@@ -466,9 +480,9 @@ npn r2 DQ4 142.1 vss vss vss
 npn r2 QO1 147.9 outn outp outp
 npn r2 QO2 153.7 outp outn outn flip
 npn r2 DQ3 159.5 vss vss vss
-mos r3 MED3 nmos_w0p5_l0p6_ng1 209.7 outp eq_b outp
-mos r3 MEN nmos_w1_l0p6_ng1 212.38 outp eq outn centre
-mos r3 MED4 nmos_w0p5_l0p6_ng1 215.06 outn eq_b outn flip
+mos r3 MED3 nmos_w0p5_l0p6_ng1 220.25 outp eq_b outp
+mos r3 MEN nmos_w1_l0p6_ng1 222.93 outp eq outn centre
+mos r3 MED4 nmos_w0p5_l0p6_ng1 225.61 outn eq_b outn flip
 
 # cascode, set-point and replica bias
 mos r3 MPC pmos_w10_l2_ng2 63.26 vcas pb vdd
@@ -522,6 +536,15 @@ foreach {name cell drain gate source twin twin_drain twin_source} {
 }
 mos r3 MEP pmos_w2_l0p5_ng1 [expr {$axis - 0.59}] outn eq_b outp centre
 
+# plate capacitors at the ends of the switch row, mirrored as the switches are
+# Magic's extraction sees 8 um round a wire, so the loads stand over 8 um left of MCX2 and the vdd well runs
+# on 7 um past MCX4: each plate then has the same well and neighbours as its mirror image.
+foreach {name net twin twin_net k} {MCX2 y2a MCX4 y2b 2 MCX1 x2a MCX3 x2b 1} {
+    set x [expr {$axis - 23.47 - 3.78 * $k}]
+    mos r3 $name pmos_w2_l2p2_ng1 $x $net vss $net centre
+    mos r3 $twin pmos_w2_l2p2_ng1 [expr {2 * $axis - $x - 2.88}] $twin_net vss $twin_net centre
+}
+
 # C1, C2, COP and CON mirrored about the same axis inside a ring of dummy capacitors, slots 20 um apart
 # from 148, 151; the leads of C1 and C2 run on metal4 down the outer gaps, in mirrored order, and leave at
 # y 142
@@ -570,13 +593,17 @@ foreach x {148 208} {
     drop vss $x 143.5 c3
 }
 
-# spines between channels
+# spines between channels; those of the bias lines pass left of the loads ML1 and ML2, over neither output
 foreach {net x} {
     vss 1.5  e2 29.7  b1 35.6  b2 37.98  ng 54  pb 61.6  va 72  vset 74  nz 76  pg 78  vcas 80  vbrep 82
-    vrg 84  vcg 120  bdrv 122  nbr 124  vdd 127  outp 177.5  outn 178.5  nbias 220
+    vrg 84  vcg 115  bdrv 115.7  nbr 116.4  vdd 117.1  outp 177.5  outn 178.5  nbias 220
 } {
     spine $net $x
 }
+
+# vdd in the top channel ends left of the axis, so it is carried on to where the capacitor leads on the right
+# cross it as those on the left do
+extend vdd 210.0 c3
 
 finish
 foreach net {vss bdrv bgate} { pin $net c1 }

@@ -31,3 +31,22 @@ b1 and b2 now have 19.9 fF each (9.7 fF between them) and the outputs 66 fF
 (13.8 fF). At tt the trip point reads -0.04 mV and the hysteresis 0.04 mV, and
 each half's capacitance to every other net agrees with its mirror within
 0.11 fF.
+
+The layout was then brought to a schematic with a start-up circuit (CSU,
+MSU, MST), a single cascode gate diode MV1 and the plate capacitors MCX1 to
+MCX4 on C2. The capacitors were placed at the ends of the CMFB switch row,
+mirrored about x = 178 um. Extracted, y2a then had 1.75 fF to vdd against
+1.32 fF for y2b. Magic takes coupling up to 8 um from a wire, and the two
+ends did not see the same surroundings: the loads stood 3 um left of MCX2,
+while the vdd well ended 0.6 um right of MCX4. The vdd track of the top
+channel also ended at x = 186 um, so the capacitor leads of x2a, y2a and outp
+crossed it and those of x2b, y2b and outn did not. The loads were moved more
+than 8 um from MCX2, the well was carried on 7 um past MCX4, and the vdd track
+was carried on to x = 210 um. The bias spines of vcg, bdrv, nbr and vdd, which
+the loads had come to lie under (0.08 fF more from outp to vcg than from
+outn), were moved left of the loads. The cell grew from 233.5 um to 242.5 um
+wide. Each half's capacitance of 1 fF or more to every third net now agrees
+with its mirror within 3.3 %. The largest difference, b1 to e2 against b2 to
+e2 (2.96 and 2.87 fF), was there before. With nominal devices the delay bench
+reads a trip point (mean of both approaches) of 0 to 0.01 mV and a
+hysteresis of 0.02 mV at tt and up to 0.06 mV at slow_cold.

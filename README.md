@@ -135,7 +135,9 @@ ABBA with a dummy npn beside each device, and the npn row lies just under its
 channel, so that its risers are short. The rppd loads and R_B are
 common-centroid between dummies, with b1 and b2 on the loads' top ends and the
 other ends joined below the row. C1, C2, COP and CON sit inside a ring of
-dummy capacitors, and a substrate tie ring surrounds the cell. `make layout`
+dummy capacitors, and a substrate tie ring surrounds the cell. The start-up
+devices MST and MSU and the start-up capacitor CSU lie in the nmos row beside
+MB0, so that st has a track in that row's channel only. `make layout`
 writes build/layout/preamp.gds, which is not committed; doc/preamp_layout.png
 is its plot.
 
@@ -144,12 +146,18 @@ and x2b, y2a and y2b) are mirror images. The clamps, the cascodes with their
 bleeds, the loads ML1 and ML2 and the equalizer's nmos are mirrored about axes
 of their own. The CMFB switches, their dummies, MEP and the capacitor array
 are mirrored about x = 178 um, with MEP on the axis and MDR7 drawn in two
-halves. In each channel a pair's two tracks lie side by side between vss
+halves. The plate capacitors MCX1 to MCX4 end the switch row, MCX1 and MCX2
+on the left and their mirror images MCX3 and MCX4 on the right, in the same
+vdd well. In each channel a pair's two tracks lie side by side between vss
 shield tracks and have the same extent, and the risers and spines of either
 half reach the farther of the two tracks, so that both halves meet the same
 neighbours. The tracks of b and of the outputs are one slot from their
 neighbours, because their capacitance sets the comparator's hysteresis (design
-note "Offset and hysteresis from the preamp's routing").
+note "Offset and hysteresis from the preamp's routing"). Magic's extraction
+takes coupling up to 8 um from a wire, so the loads stand more than 8 um left
+of MCX2, the vdd well runs on 7 um past MCX4, and the vdd track of the top
+channel is carried on past the capacitor leads on the right. The spines of
+vcg, bdrv, nbr and vdd pass left of the loads, over neither output.
 
 signoff/preamp.toml holds the preamp to DRC and LVS, its noise row and LU.b
 and the wide-metal spacing rules, which sorrel_trip/rules.py measures on the
