@@ -33,7 +33,14 @@ Attempts, each on the failing runs' own decks:
    six crossings.
 5. With the pin cascode (design note "The bias pin's capacitance in the bias
    loop"), the op failed at tt in biasloop and cmloop and in 4 of 18 pair
-   runs at 8 and 12 uA: with the cascode off, the 10 uA of the bias source
-   had only rshunt and the 20 Mohm to flow into. A nodeset on the pin, vcg
-   and bdrv near their levels let every op converge at the three corners, at
-   vcm 0.7 and 1.4 V and at 8, 10 and 12 uA.
+   runs at 8 and 12 uA. A nodeset on the pin, vcg and bdrv near their levels
+   mended those runs, but once the start-up kick and the plate capacitors
+   were in, 3 to 9 of 36 runs of cmloop, biasloop, pair and noise (three
+   corners, vcm 0.7, 1.05 and 1.4 V) stopped again on a singular matrix at
+   xpre.r0b, whichever nodeset or stepping option was tried (more iterations,
+   200 gmin and source steps, no noopiter, a transient op with the supply
+   ramped).
+6. The same 36 runs with the sparse solver in place of KLU all converged,
+   and so did the rows' own runs (pair at 8 and 12 uA, noise at 125 C).
+   benches/preamp_bias.inc selects it for its decks; the transient benches
+   keep KLU.
