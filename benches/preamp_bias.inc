@@ -42,9 +42,9 @@ lcmfb cmfb_dc cmfb 1e11
 * a thousandth of the smallest bias current, and from 1 kHz, where the sweeps start, it is above the
 * 0.8 Gohm of the two C1 on cmfb. The op converges with ngspice's own gmin, which the transient benches
 * raise to 1e-11 (the op failed at tt with it), so the decks set it back.
-* The sparse solver, not KLU: with the pin cascode and the start-up kick, the gmin and source steps under
-* KLU stopped on a singular matrix in 3 to 9 of 36 runs of cmloop, biasloop, pair and noise over the corners
-* and vcm 0.7, 1.05 and 1.4 V, and in none under the sparse solver.
+* The sparse solver, whatever the configuration says: with the pin cascode and the start-up kick, the gmin
+* and source steps under KLU stopped on a singular matrix in 3 to 9 of 36 runs of cmloop, biasloop, pair and
+* noise over the corners and vcm 0.7, 1.05 and 1.4 V, and in none under the sparse solver.
 .option sparse noopiter rshunt=1e9 gmin=1e-12
 * the pin, its cascode's gate and the loop node start the gmin steps near their levels
 .nodeset v(ibias)=1.7 v(xpre.vcg)=0.9 v(bdrv)=1.4

@@ -42,5 +42,6 @@ Attempts, each on the failing runs' own decks:
    ramped).
 6. The same 36 runs with the sparse solver in place of KLU all converged,
    and so did the rows' own runs (pair at 8 and 12 uA, noise at 125 C).
-   benches/preamp_bias.inc selects it for its decks; the transient benches
-   keep KLU.
+   benches/preamp_bias.inc selects it for its decks, and every configuration
+   now runs on it (design note "The trip bench took too long on the
+   extracted core").

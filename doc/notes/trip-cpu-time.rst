@@ -59,3 +59,11 @@ device's mismatch at the same tolerance on the same schematic netlists. At
 1e-4, 7 of the 120 attribution runs still stopped in xqo2 (design note
 "Offset above the hand sum: the latch's share"). The extracted preamp in CI
 runs at 3e-4.
+
+5. The sparse solver again, once the pin cascode, the start-up kick and the
+   rated clkgen were in. Trip sample 2 at tt on the schematic took 63 CPU s
+   against 170 s under KLU, with the same offset (-1.47 mV) and shift
+   (0.02 mV), and sample 1, which under KLU stopped at 875 ns on a timestep
+   too small in the output-clamp npn, ran through in 53 s. So did a delay
+   run at fast_hot that had stopped the same way. Every configuration now
+   runs on the sparse solver.
