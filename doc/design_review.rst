@@ -7,9 +7,12 @@ and fixed in the plan (R1 to R9). A second review of the plan read the
 specification and the plan again and raised two cases (S1, S2), which were
 then simulated. A third review read the cells and benches at their tt
 operating point, with hand analysis, one .ac and crossing runs made outside
-the project, and raised T1 to T18. The last column names the test or run that
-covers each case and whether it has run; "CI" figures are from the clean-clone
-`.ci/run` named in the README, on the extracted preamp.
+the project, and raised T1 to T18. A fourth review read the cells, the
+benches, the layout script and the datasheet of that landing, ran short
+benches of its own on the extracted preamp, and raised U1 to U8. The last
+column names the test or run that covers each case and whether it has run;
+"CI" figures are from the clean-clone `.ci/run` named in the README, on the
+extracted preamp.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +279,82 @@ covers each case and whether it has run; "CI" figures are from the clean-clone
        overload.
      - the project's own row npn_vce_powerup (at most 1.5 V) at every corner,
        run in CI (0.97 V at worst).
+   * - U1
+     - bias loop: every bench fed ibias from an ideal current source. With
+       capacitance at the pin the margin fell to 35.8 deg at tt and 17.9 deg
+       at ff, -40 C, 3.6 V (0.5 pF), from a pole of the pin's capacitance and
+       RZ.
+     - serious
+     - a common-gate pmos (MPK) between the pin and the loop node bdrv, its
+       gate filtered; a start-up kick for the charge that the pin's 1 pF then
+       needs (design note "The bias pin's capacitance in the bias loop").
+       Every bench feeds ibias from 10 uA with 20 Mohm to vdd and 1 pF to
+       vss.
+     - bias_loop_stability, worst over 0 to 1 pF on the pin in the biasloop
+       bench, at every corner in CI ({U1}); pytest cases with the worst pin
+       capacitance last and in the middle of the sweep.
+   * - U2
+     - the input pair's saturation followed the bias current: at fast_hot,
+       vcm 0.7 V, +78 mV at 10 uA and -22 mV at 12 uA, since V0 = I0 R_B.
+     - serious
+     - V0 from Vbe alone: I0 removed, R_B equal to R_L, and the tail mirror
+       at 10/3 of MPG, so the bases sit at 1.67 Vbe whatever ibias. The
+       datasheet gives ibias as 8 to 12 uA.
+     - pair_saturated_bias and tail_saturated_bias at 8 and 12 uA, vcm 0.7
+       and 1.4 V, every corner, in CI ({U2}). {U2ramp}
+   * - U3
+     - device stress: 0.45 and 0.4 um devices switching rail to rail at
+       3.6 V; dp and dn 0.27 V above the supply's peak, clkgen's lx 0.37 V,
+       smpd and refd 0.24 V below vss; the C2 plates above vdd after
+       power-up.
+     - serious
+     - every device of clkgen, the strongArm, the SR latch and the preamp's
+       switches at 0.6 um (nmos) and 0.5 um (pmos) or more; lx no longer
+       floats, smpd and refd are held by stiffer nmos, {U3latch}, and each
+       C2 plate has 20 fF to vss (design note "C2 plates kicked above vdd").
+     - the stress measurement of every node and MOS gate (sorrel_trip/
+       stress.py, typed out from the cells' netlists) in the powerup and trip
+       benches: rail_excursion_powerup, rail_excursion_ripple,
+       gate_voltage_powerup and gate_voltage_ripple at every corner, in CI
+       ({U3}); pytest cases with known excursions in either order, one
+       during the supply ramp, and a node missing from the circuit.
+   * - U4
+     - the drawn preamp's routing gave the halves of each pair different
+       neighbours: the nominal trip point read 0.89 mV at tt on the
+       extraction against 0.01 mV on the schematic.
+     - serious
+     - every pair's halves mirrored, their tracks side by side between vss
+       shields with equal extents (design note "Offset and hysteresis from
+       the preamp's routing").
+     - trip_nominal (the delay bench's trip point with nominal devices, at
+       most 0.1 mV) at every corner and vcm 0.7 and 1.4 V, in CI ({U4}).
+   * - U5
+     - the datasheet named an nmos output clamp, drew the 1 kohm source
+       resistors inside the IP, left the nominal offset out of the error
+       budget and gave the .noise figure without its bandwidth; the design
+       held npn Vce to 1.5 V where the kit's BVceo is 1.4 V.
+     - moderate
+     - the datasheet mended; npn_vce_rated and npn_vce_powerup_rated (at
+       most 1.4 V) beside the locked 1.5 V rows.
+     - the rows at every corner in CI ({U5}) and in the crossing
+       ff_cold_high_supply.
+   * - U6
+     - the ripple searches ended on a 40 uV step, so no search read below
+       40 uV.
+     - moderate
+     - five steps from 0.32 mV, ending on 20 uV; the datasheet states the
+       resolution.
+     - trip in CI; the pytest cases hold the shift to 20 uV.
+   * - U7
+     - the schematics were grids of devices joined by labels.
+     - moderate
+     - clkgen, the strongArm and the SR latch drawn as schematics, with
+       wires and each size's reason beside the device; the preamp is still
+       typed out from its listing.
+     - rendered and read; pytest checks their ports, rated lengths and
+       junction areas.
+   * - U8
+     - the README no longer opened with its results.
+     - moderate
+     - a short table after the block diagram.
+     - README, from the clean-clone `.ci/run` it names.

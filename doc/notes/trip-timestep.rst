@@ -29,3 +29,16 @@ Attempts, each on both runs' own decks:
    with offset 4.33 mV and shift 0.28 mV, the ramp case with 0 wrong
    decisions and a tail margin of 204.6 mV (204.7 mV without the option).
    Kept for every bench.
+4. With the rated clkgen, the pin cascode and the start-up kick, the stop
+   came back in about one run in eight on the schematic preamp: ramp at tt
+   and vcm 0.7 and 1.4 V, trip at tt sample 1, powerup and delay at
+   fast_hot, each in the output-clamp npn (xqo2) between 120 and 880 ns,
+   where ngspice reported a NaN from the VBIC's temperature limiting. The
+   sparse solver carried the ramp, trip and powerup cases through (design
+   note "The trip bench took too long on the extracted core"). The model
+   bench's delay run at tt still stopped at 282 ns; on its own deck gmin
+   1e-10 (51.6 CPU s), reltol 1e-4 (75.8 s) and trapezoidal integration
+   (42.1 s) each ran through with the same delay to 5 ps and trip point.
+   gmin 1e-10 is kept for every configuration. It adds 0.1 nA a volt across
+   each junction, some 0.5 nA onto cmfb's 1 pF, which moves it by 9 uV in a
+   20 ns phase.
