@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "xschem"))
 import typeout  # noqa: E402
 
-CELLS = ["preamp", "strongarm", "srlatch"]
+CELLS = ["preamp"]
 
 
 def areas(text):
@@ -99,18 +99,28 @@ def test_netlist_matches_listing(cell):
     assert count == len(lines)
 
 
-def test_drawn_clkgen_netlist():
-    """The drawn clock generator keeps its ports and gives every device a rated length and its junctions."""
-    netlist = ROOT / "build" / "xschem" / "clkgen.spice"
+DRAWN = {
+    "clkgen": (["vdd", "vss", "clk", "lat", "eq", "eq_b", "ref", "ref_b", "smp", "smp_b"], 42),
+    "strongarm": (["vdd", "vss", "inp", "inn", "clk", "dp", "dn"], 11),
+    "srlatch": (["vdd", "vss", "dp", "dn", "outp", "outn"], 26),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(DRAWN))
+def test_drawn_cell_netlist(cell):
+    """A drawn cell keeps its ports, and every device has a rated length and junctions for its width."""
+    ports, count = DRAWN[cell]
+    netlist = ROOT / "build" / "xschem" / f"{cell}.spice"
     assert netlist.exists(), "run make netlist first"
     text = netlist.read_text()
     header = next(line for line in text.splitlines() if line.startswith("**.subckt"))
-    assert header.split()[2:] == ["vdd", "vss", "clk", "lat", "eq", "eq_b", "ref", "ref_b", "smp", "smp_b"]
+    assert header.split()[2:] == ports
     devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
-    assert len(devices) == 42
+    assert len(devices) == count
     rated = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
     for words in devices:
         params = dict(word.split("=") for word in words[6:])
         assert typeout.um(params["l"]) >= rated[words[5]], words[0]
         width = typeout.um(params["w"])
-        assert areas(" ".join(words)) == pytest.approx(areas(typeout.junctions(width, 1)), rel=1e-3), words[0]
+        fingers = int(params.get("ng", "1"))
+        assert areas(" ".join(words)) == pytest.approx(areas(typeout.junctions(width, fingers)), rel=1e-3), words[0]
