@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png test pytest signoff crossings offset-attribution ripple-sweep powerup-record plots model-records clean
+.PHONY: all netlist layout layout-png test pytest signoff crossings ibias-ramp offset-attribution ripple-sweep powerup-record plots model-records clean
 
 all: netlist layout
 	signoff sim signoff/sorrel_trip.toml ramp --corner tt
@@ -88,6 +88,14 @@ crossings: netlist layout
 	  cp build/crossings/$$run/spec/values.csv doc/crossings/$$run.csv; \
 	done; \
 	exit $$status
+
+# outside CI: the ramp with ibias 20 % off its nominal 10 uA, at every corner and vcm 0.7 and 1.4 V (design
+# review U2), its table and figures kept in doc/runs/
+ibias-ramp: netlist layout
+	signoff sim signoff/sorrel_trip.toml ramp --corner tt,slow_cold,fast_hot --at ibias_ua=8,12 --at vcm=0.7,1.4 -j 8 --out build/ibias_ramp
+	@mkdir -p doc/runs
+	cp build/ibias_ramp/spec/table.md doc/runs/ramp_ibias.md
+	cp build/ibias_ramp/spec/values.csv doc/runs/ramp_ibias.csv
 
 # outside CI: the offset of each device group with every other group's mismatch off, on the schematic at
 # tt over the 20 samples, beside the same run with all of it on (design review T17)

@@ -43,7 +43,9 @@ let k = 1
 let t_read = tfirst_c + 19.9n
 set t_stop = $&t_read
 stop when time > $t_stop
-tran 0.5n $&tstop_c 0 0.5n uic
+* 0.2 ns steps at most: with longer ones a strongArm fed within microvolts of its trip point could hold
+* dp and dn balanced through a whole phase, which no noise breaks in a simulation
+tran 0.5n $&tstop_c 0 0.2n uic
 
 * trip point search, -20 mV to +5 mV and +20 mV to -5 mV about it, then the trip point approached
 * from above and from below: each step after two decisions at +20 mV, or at -20 mV

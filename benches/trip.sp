@@ -88,7 +88,9 @@ let k = 1
 let t_read = tfirst_c + 19.9n
 set t_stop = $&t_read
 stop when time > $t_stop
-tran 0.5n $&tstop_c 0 1n uic
+* 0.2 ns steps at most: with 1 ns a strongArm fed within microvolts of its trip point could hold dp and
+* dn balanced through a whole phase, which no noise breaks in a simulation
+tran 0.5n $&tstop_c 0 0.2n uic
 
 while k <= last_decision_c
   let n = length(time) - 1

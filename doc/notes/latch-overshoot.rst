@@ -80,3 +80,15 @@ do so at random instants, always while the latch resolves a near-zero input.
   an artefact of Gear steps of up to 1 ns across the slow regeneration of a
   weaker latch. The rated lengths raise the regeneration time constant from
   about 60 to 110 ps at fast_hot.
+
+Held decisions in the searches
+------------------------------
+
+With the rated lengths the strongArm regenerates about 1.8 times slower. In
+the trip bench at fast_hot on the schematic preamp, sample 2 stopped at
+cycle 24 with dp and dn held near 2.1 V through the whole decision phase,
+its input within microvolts of the trip point. The same deck with the
+transient's largest step at 0.2 ns instead of 1 ns decided and gave its
+figures (81 CPU s against 64 s). A circuit without noise can only hold that
+balance in a simulation, so the trip and delay benches now step at 0.2 ns at
+most.

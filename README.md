@@ -93,6 +93,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 Outside CI, each writing its figures into doc/:
 
 ```
+make ibias-ramp           # the ramp at 8 and 12 uA of ibias, every corner, vcm 0.7 and 1.4 V
 make crossings            # the six crossings, ramp and delay at vcm 0.7 and 1.4 V, powerup, cmloop, biasloop, pair
 make ripple-sweep         # the trip bench with the ripple edge moved, on the worst samples of a signoff run
 make offset-attribution   # the offset sigma of each device group alone, on the schematic at tt
