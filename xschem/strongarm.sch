@@ -67,15 +67,19 @@ N 0 -130 0 -90 {lab=tail}
 C {devices/lab_pin.sym} -620 -265 0 0 {name=l10 lab=xp}
 C {devices/lab_pin.sym} 620 -265 0 1 {name=l11 lab=xn}
 C {devices/lab_pin.sym} -240 -130 0 0 {name=l12 lab=tail}
+C {sg13g2_pr/cap_cmim.sym} 340 -60 0 0 {name=CT model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+N 240 -130 340 -130 {lab=tail}
+N 340 -130 340 -90 {lab=tail}
+C {devices/lab_pin.sym} 340 -30 0 0 {name=l13 lab=vss}
 N -580 -460 -480 -460 {lab=pre}
 N 480 -460 580 -460 {lab=pre}
 N -530 -460 -530 -520 {lab=pre}
 N 530 -460 530 -520 {lab=pre}
-C {devices/lab_pin.sym} -530 -520 0 0 {name=l13 lab=pre}
-C {devices/lab_pin.sym} 530 -520 0 1 {name=l14 lab=pre}
-C {devices/opin.sym} -540 -410 0 1 {name=p15 lab=dp}
+C {devices/lab_pin.sym} -530 -520 0 0 {name=l14 lab=pre}
+C {devices/lab_pin.sym} 530 -520 0 1 {name=l15 lab=pre}
+C {devices/opin.sym} -540 -410 0 1 {name=p16 lab=dp}
 N -440 -410 -540 -410 {lab=dp}
-C {devices/opin.sym} 540 -380 0 0 {name=p16 lab=dn}
+C {devices/opin.sym} 540 -380 0 0 {name=p17 lab=dn}
 N 440 -380 540 -380 {lab=dn}
 N -760 -200 -280 -200 {lab=inp}
 N 760 -200 280 -200 {lab=inn}
@@ -83,7 +87,7 @@ N -760 -60 -40 -60 {lab=clk}
 C {sg13g2_pr/rppd.sym} -620 -130 0 0 {name=RP w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1 value=5.3k}
 N -620 -100 -620 -60 {lab=clk}
 N -620 -160 -620 -180 {lab=pre}
-C {devices/lab_pin.sym} -620 -180 0 0 {name=l17 lab=pre}
+C {devices/lab_pin.sym} -620 -180 0 0 {name=l18 lab=pre}
 T {M5, M6 4u/0.5u: L 0.5 um rated for 3.6 V; wide, so the winner
 stays held while the loser precharges (that recovery lifted
 the winner above vdd through the cross-coupled nmos)} 60 -690 0 0 0.25 0.25 {}
@@ -99,25 +103,28 @@ its channel charge is the kickback onto the preamp} 330 -185 0 0 0.25 0.25 {}
 T {MT 4u/0.6u: fires the latch, W/L 6.7 for a fast
 first discharge; no wider, since its channel
 charge pulls the tail below vss at turn-off} 60 -100 0 0 0.25 0.25 {}
+T {CT 4u x 4u (24 fF): MT's channel charge at turn-off
+pushed the tail 0.45 V below vss in the powerup
+bench's overload; 0.25 V with CT} 430 -90 0 0 0.2 0.2 {}
 T {RP 0.5u x 10u (5.3 kOhm): lat reaches the precharge gates
 slowed, so their turn-off no longer lifts dp and dn above vdd;
 the tail still switches on lat's own edge} -740 -10 0 0 0.25 0.25 {}
 T {wire loads} 360 60 0 0 0.3 0.3 {}
 C {devices/capa.sym} 380 150 0 0 {name=cw_dp m=1 value=1.5f}
-C {devices/lab_pin.sym} 380 120 0 0 {name=l18 lab=dp}
-C {devices/lab_pin.sym} 380 180 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 380 120 0 0 {name=l19 lab=dp}
+C {devices/lab_pin.sym} 380 180 0 0 {name=l20 lab=vss}
 C {devices/capa.sym} 460 150 0 0 {name=cw_dn m=1 value=1.5f}
-C {devices/lab_pin.sym} 460 120 0 0 {name=l20 lab=dn}
-C {devices/lab_pin.sym} 460 180 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 460 120 0 0 {name=l21 lab=dn}
+C {devices/lab_pin.sym} 460 180 0 0 {name=l22 lab=vss}
 C {devices/capa.sym} 540 150 0 0 {name=cw_xp m=1 value=1f}
-C {devices/lab_pin.sym} 540 120 0 0 {name=l22 lab=xp}
-C {devices/lab_pin.sym} 540 180 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 540 120 0 0 {name=l23 lab=xp}
+C {devices/lab_pin.sym} 540 180 0 0 {name=l24 lab=vss}
 C {devices/capa.sym} 620 150 0 0 {name=cw_xn m=1 value=1f}
-C {devices/lab_pin.sym} 620 120 0 0 {name=l24 lab=xn}
-C {devices/lab_pin.sym} 620 180 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 620 120 0 0 {name=l25 lab=xn}
+C {devices/lab_pin.sym} 620 180 0 0 {name=l26 lab=vss}
 C {devices/capa.sym} 700 150 0 0 {name=cw_tail m=1 value=1f}
-C {devices/lab_pin.sym} 700 120 0 0 {name=l26 lab=tail}
-C {devices/lab_pin.sym} 700 180 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 700 120 0 0 {name=l27 lab=tail}
+C {devices/lab_pin.sym} 700 180 0 0 {name=l28 lab=vss}
 C {devices/capa.sym} 780 150 0 0 {name=cw_pre m=1 value=1f}
-C {devices/lab_pin.sym} 780 120 0 0 {name=l28 lab=pre}
-C {devices/lab_pin.sym} 780 180 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 780 120 0 0 {name=l29 lab=pre}
+C {devices/lab_pin.sym} 780 180 0 0 {name=l30 lab=vss}

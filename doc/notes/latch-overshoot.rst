@@ -92,3 +92,13 @@ transient's largest step at 0.2 ns instead of 1 ns decided and gave its
 figures (81 CPU s against 64 s). A circuit without noise can only hold that
 balance in a simulation, so the trip and delay benches now step at 0.2 ns at
 most.
+
+The strongArm's tail in the overload
+------------------------------------
+
+The stress measurement of the powerup bench, whose last four decisions
+overload the inputs, found the strongArm's tail 0.455 V below vss at tt and
+slow_cold on the schematic: with one input device cut off, the tail floats
+once MT turns off, and MT's channel charge pushes it down. 24 fF of MIM from
+the tail to vss (CT) held it to 0.25 V at tt and 0.22 V at slow_cold, with the
+output common-mode error at 28 and 35 mV.

@@ -28,6 +28,11 @@ class Sheet:
                           f"spiceprefix=X b=0 m=1}}")
         return dict(p=(x, y - 30), m=(x, y + 30))
 
+    def cmim(self, name, x, y, w, l):
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w} l={l} m=1 "
+                          f"spiceprefix=X}}")
+        return dict(p=(x, y - 30), m=(x, y + 30))
+
     def cap(self, name, x, y, value):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         return dict(p=(x, y - 30), m=(x, y + 30))

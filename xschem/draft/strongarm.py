@@ -66,6 +66,9 @@ W([(0, -130), mt["d"]], "tail")
 s.label(-XP3, YX, "xp")
 s.label(XP3, YX, "xn", right=True)
 s.label(-X, -130, "tail")
+ct = s.cmim("CT", 340, -60, "4u", "4u")
+W([(240, -130), (340, -130), ct["p"]], "tail")
+s.label(*ct["m"], "vss")
 
 # precharge gates
 W([mr3["g"], mr1["g"]], "pre")
@@ -96,6 +99,7 @@ s.text(-740, VDD - 110, "MR1-MR4 0.3u/0.5u: dp, dn, xp, xn high in reset, the in
 s.text(360, YN - 30, "M3, M4 2.6u/0.6u:\nL 0.6 um rated for 3.6 V,\nW/L as at 0.45 um")
 s.text(330, YI + 15, "M1, M2 1u/0.6u: input pair, L 0.6 um rated, 1.3 times\nthe area for a smaller latch offset; no wider, since\nits channel charge is the kickback onto the preamp")
 s.text(60, YT - 40, "MT 4u/0.6u: fires the latch, W/L 6.7 for a fast\nfirst discharge; no wider, since its channel\ncharge pulls the tail below vss at turn-off")
+s.text(430, -90, "CT 4u x 4u (24 fF): MT's channel charge at turn-off\npushed the tail 0.45 V below vss in the powerup\nbench's overload; 0.25 V with CT", 0.2)
 s.text(-740, -10, "RP 0.5u x 10u (5.3 kOhm): lat reaches the precharge gates\nslowed, so their turn-off no longer lifts dp and dn above vdd;\nthe tail still switches on lat's own edge")
 
 s.text(360, 60, "wire loads", 0.3)
