@@ -381,18 +381,19 @@ proc apart {where verticals distance} {
 # the pair's axis, so that each half meets the same neighbours.
 
 row r1 5.0 c1
-channel c1 26.5 {vss nbias e2 bdrv bgate pb nbr vdd vcg st}
+channel c1 26.5 {vss nbias e2 bdrv bgate pb nbr vdd vcg stb nk}
 row r2 34.5 c2
 channel c2 75.2 {vss c1 c2 vss - b1 - b2 - vss - outp - outn - vss vdd e2 nq nf nr0 r0a r0b ncr vset va vcas ng pg vbrep vrg nbr nbias bdrv nz}
 row r3 101.0 c3
 channel c3 114.6 {vss - outp - outn - vss x2a y2a y2b x2b vss - b1 - b2 - vss inp inn vss cmfb pgate vset vbrep ref ref_b smp smp_b eq eq_b vdd pb ng pg cs1 vcas va vrg nz vcg ibias bdrv}
 
-ring 0 0 242.5 223.0
-tap r1 ptap vss 0.35 242.15
+ring 0 0 246.0 223.0
+tap r1 ptap vss 0.35 208.3
+tap r1 ptap vss 218.9 245.65
 # a second strip above the nmos row, so that no N+ of its 20 um fingers lies over 11 um from a tie (LU.b)
 row r1top 27.7 c1
-tap r1top ptap vss 0.35 242.15
-tap r2 ptap vss 172.2 225.6 225.2
+tap r1top ptap vss 0.35 245.65
+tap r2 ptap vss 172.2 245.65 225.2
 well r3 3.0 26.88 10
 tap r3 ntap cs1 3.62 26.26
 well r3 28.88 216.65 12.5
@@ -408,8 +409,8 @@ mos r1 MV1 nmos_w2_l3_ng1 141.0 vcg vcg vss
 mos r1 MCG nmos_w20_l10_ng2 118.0 vss vcg vss
 mos r1 MB2 nmos_w40_l1_ng4 164.28 pb nbias vss
 mos r1 MB0 nmos_w40_l1_ng4 183.6 bdrv nbias vss
-mos r1 MBS nmos_w10_l1_ng1 222.24 nbias nbias vss
-mos r1 MBH nmos_w4_l1_ng1 228.42 vdd bgate nbias
+mos r1 MBS nmos_w10_l1_ng1 230.0 nbias nbias vss
+mos r1 MBH nmos_w4_l1_ng1 236.18 vdd bgate nbias
 chain r2 RZ rppd_w0p5_l24p3 130.2 4 bdrv nz
 mim cmim_w26_l26 101 155
 topvia 96 143 96 140.2
@@ -417,13 +418,17 @@ drop nz 96 140.4 c3
 drop vss 106 141.5 c3
 mos r3 MPB0 pmos_w10_l2_ng2 57.2 pb pb vdd
 
-# start-up beside MB0, its capacitor in the nmos row, so that st stays in the row's own channel
-mos r1 MST nmos_w40_l1_ng4 191.5 st nbias vss
-mos r1 MSU nmos_w1_l1_ng1 199.5 vdd st bdrv
-mim cmim_w8p2_l8p2 208.5 14
-topvia 206.5 16 206.5 21
-drop st 206.5 21 c1
-drop vdd 210.5 18.5 c1
+# start-up kick beside MB0, its pmos in a vdd well of their own and its capacitor in the nmos row, so that
+# nk and stb stay in the row's own channel
+chain r1 RSK rppd_w0p5_l16p2 191.3 12 bdrv nk
+well r1 210.4 216.8 3
+tap r1 ntap vdd 211.02 216.18
+mos r1 MSK pmos_w2_l1_ng1 211.02 nk stb vdd
+mos r1 MSTP pmos_w2_l1_ng1 213.92 stb pb vdd
+mim cmim_w8p2_l8p2 223.0 14
+topvia 221 16 221 21
+drop stb 221 21 c1
+drop vss 225 18.5 c1
 
 # Vbe/R generator
 mos r3 MPQ pmos_w25_l2_ng2 51.14 ng pb vdd
@@ -487,6 +492,8 @@ mos r3 MED4 nmos_w0p5_l0p6_ng1 225.61 outn eq_b outn flip
 # cascode, set-point and replica bias
 mos r3 MPC pmos_w10_l2_ng2 63.26 vcas pb vdd
 mos r2 MCR nmos_w2_l0p6_ng1 196.86 vcas vcas ncr
+# the vcas filter at the right end of the row, past MSS, where vcas reaches it along its own track
+mos r2 MCV nmos_w10_l16_ng1 226.0 vss vcas vss
 chain r2 RCR rppd_w0p5_l26p725 103.2 8 ncr vss
 mos r3 MVS pmos_w6_l2_ng1 75.38 va va vdd
 chain r2 RS1 rppd_w0p5_l27p225 117.2 4 vdd vset

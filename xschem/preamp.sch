@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 1420 800 0 1 {name=l88 lab=cs1}
 C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RL1A w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 770 0 0 {name=l89 lab=b1}
 C {devices/lab_pin.sym} 2100 830 0 0 {name=l90 lab=rl1}
-T {R_L 20 kohm, bases at Vbe + 0.3 V} 2180 840 0 0 0.2 0.2 {}
+T {R_L 20 kohm, bases at 1.67 Vbe} 2180 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RL1B w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 770 0 0 {name=l91 lab=rl1}
 C {devices/lab_pin.sym} 2800 830 0 0 {name=l92 lab=vss}

@@ -50,3 +50,14 @@ with its mirror within 3.3 %. The largest difference, b1 to e2 against b2 to
 e2 (2.96 and 2.87 fF), was there before. With nominal devices the delay bench
 reads a trip point (mean of both approaches) of 0 to 0.01 mV and a
 hysteresis of 0.02 mV at tt and up to 0.06 mV at slow_cold.
+
+The start-up was then redrawn for the pmos kick (MSK, RSK, CSK, MSTP) and
+MCV was added on vcas. The kick takes the place of MST, MSU and CSU right of
+MB0 in the nmos row, with MBS and MBH moved 8 um to the right, MSK and MSTP in
+a small vdd well of their own, and RSK as twelve rppd segments of 16.2 um,
+because the row is too low for RZ's 24.3 um ones. MCV, 17 um wide for its
+16 um gate, ends the npn row's nmos on the right, where vcas already had its
+track, and the cell grew to 246 um wide. Nothing new lies within 8 um of a
+pair net: nk and stb have no capacitance to any of them, and each pair
+capacitance of 1 fF or more reads as before to 0.01 fF. The delay bench reads
+the same trip point and hysteresis as before.

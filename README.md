@@ -137,10 +137,11 @@ channel, so that its risers are short. The rppd loads and R_B are
 common-centroid between dummies, with b1 and b2 on the loads' top ends and the
 other ends joined below the row. C1, C2, COP and CON sit inside a ring of
 dummy capacitors, and a substrate tie ring surrounds the cell. The start-up
-devices MST and MSU and the start-up capacitor CSU lie in the nmos row beside
-MB0, so that st has a track in that row's channel only. `make layout`
-writes build/layout/preamp.gds, which is not committed; doc/preamp_layout.png
-is its plot.
+kick lies in the nmos row beside MB0: RSK as twelve rppd segments, MSK and
+MSTP in a vdd well of their own, and CSK, so that nk and stb have tracks in
+that row's channel only. The vcas filter MCV ends the npn row's nmos on the
+right, past MSS. `make layout` writes build/layout/preamp.gds, which is not
+committed; doc/preamp_layout.png is its plot.
 
 The halves of each differential pair (b1 and b2, c1 and c2, outp and outn, x2a
 and x2b, y2a and y2b) are mirror images. The clamps, the cascodes with their

@@ -198,7 +198,7 @@ budget at every corner.
 The preamp is drawn by layout/preamp.tcl in Magic: the PMOS pair and the npn
 pair as common-centroid quads with dummies, the rppd loads interdigitated
 with R_B, C1 and C2 mirrored inside a ring of dummy capacitors, the plate
-capacitors of C2 at the ends of the CMFB switch row, the start-up capacitor
-in the nmos row, and a substrate tie ring. signoff holds it to DRC and LVS, and
-sorrel_trip/rules.py measures LU.b and the wide-metal spacing rules on the
-GDS.
+capacitors of C2 at the ends of the CMFB switch row, the start-up kick in the
+nmos row with its pmos in a small vdd well, and a substrate tie ring. signoff
+holds it to DRC and LVS, and sorrel_trip/rules.py measures LU.b and the
+wide-metal spacing rules on the GDS.
