@@ -59,6 +59,14 @@ second-stage outputs run apart until an output clamp, two npn base-collector
 diodes across the outputs (QO1, QO2), holds them at 0.6 to 0.9 V
 differential.
 
+The bias current enters at ibias through a common-gate pmos (MPK), so the
+pin sits at 1.4 to 1.9 V over the corners and the source's capacitance, up
+to 1 pF with its route, stays out of the bias loop. The first stage's
+current follows Vbe alone, I1 = (10/3) Vbe / R_B with R_B equal to R_L, so
+the bases of the npn pair sit at 1.67 Vbe for any ibias from 8 to 12 uA. At
+power-up a pmos (MSK) charges the bias loop through 100 kohm until the
+mirrors draw current, and then turns off for good.
+
 ## Timing
 
 Times from clk at vdd/2, at vcm 1.05 V, all from the model bench in
@@ -118,8 +126,13 @@ noise comes from `make model-records` (doc/runs/README.md).
 The last five rows are the project's own, from the design review
 (doc/design_review.rst). `make model-records` gave the same model delay
 figures. The .noise estimate divides the preamp's output noise from 10 kHz to 1 GHz by
-its gain at 10 kHz, as the specification defines it. ngspice has no periodic
-noise analysis, so both noise figures are estimates.
+its gain at 10 kHz, as the specification defines it. The decision-phase
+output pole lies near 150 kHz, so that integral holds the noise inside the
+pole and reads far below the noise that a decision sees in its window, which
+the latch-window row estimates from the model. ngspice has no periodic noise
+analysis, so both noise figures are estimates. The ripple searches end on a
+20 uV step, so each trip shift lies within 20 uV of its figure, and a shift
+below 20 uV reads 20 uV.
 
 The trip shift against the ripple edge's time, from the edge sweeps in
 doc/runs/README.md (extracted, largest-offset and largest-shift samples):
