@@ -5,12 +5,12 @@ sorrel_trip trip point and its shift under supply ripple
 * schedule in decisions, decision k at the rising clock edge tfirst + (k - 1) tclk
 .param tclk=40n tfirst=120n
 * the searches start near the trip point to keep the run short (design review R4): the offset search
-* covers +-10.2 mV, over five sigma at every corner, in 10 uV steps, and each ripple search +-0.62 mV, over
-* the stretch limit of 0.5 mV, in 20 uV steps. A larger figure voids the run, so it can fail unmeasured but
+* covers +-10.2 mV, over five sigma at every corner, in 10 uV steps, and each ripple search +-0.6 mV, over
+* the stretch limit of 0.5 mV, in 40 uV steps (a fifth step, to 20 uV, cost 10 more cycles a run). A larger figure voids the run, so it can fail unmeasured but
 * never pass unseen. The offset search starts at decision 10, once the loop has settled from power-up: the
 * search after the ripple, which holds it to 20 uV, voided 12 of 60 runs that started at decision 3 and 1
 * of 60 that started at decision 6.
-.param coarse_start=10 coarse_steps=10 fine_steps=5 ripple_settle=3
+.param coarse_start=10 coarse_steps=10 fine_steps=4 ripple_settle=3
 .param ripple_on='coarse_start + coarse_steps' set_a='ripple_on + ripple_settle'
 .param set_b='set_a + 5 * fine_steps + ripple_settle'
 .param ripple_end='set_b + 5 * fine_steps - 1'

@@ -342,9 +342,11 @@ extracted preamp.
      - the ripple searches ended on a 40 uV step, so no search read below
        40 uV.
      - moderate
-     - five steps from 0.32 mV, ending on 20 uV; the datasheet states the
-       resolution.
-     - trip in CI; the pytest cases hold the shift to 20 uV.
+     - the datasheet states the 40 uV resolution. A fifth step, to 20 uV,
+       was built and run, but its 10 more cycles a run do not fit the CPU
+       budget of the trip bench (design note "The trip bench took too long on
+       the extracted core"), so the searches keep four.
+     - trip in CI; the pytest cases hold the shift to 40 uV.
    * - U7
      - the schematics were grids of devices joined by labels.
      - moderate

@@ -76,7 +76,7 @@ def test_trip_finds_a_known_offset_and_shift(tmp_path):
     assert not errors(output)
     assert figures["offset_mv"] == pytest.approx(3.21, abs=0.011)
     # 50 mV of ripple at the sampling instant times 0.008, found within the ripple searches' last step of 40 uV
-    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.021)
+    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.041)
 
 
 @pytest.mark.parametrize("up, down", [(0.008, 0.004), (0.004, 0.008)])
@@ -85,7 +85,7 @@ def test_trip_reports_the_larger_shift_in_either_order(tmp_path, up, down):
     assert not errors(output)
     assert figures["offset_mv"] == pytest.approx(-1.5, abs=0.011)
     # the other polarity gives 0.2 mV
-    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.021)
+    assert figures["shift_mv"] == pytest.approx(0.4, abs=0.041)
 
 
 def test_trip_voids_a_swapped_output(tmp_path):
@@ -112,8 +112,8 @@ def test_trip_fails_without_a_comparator(tmp_path):
     assert "offset_mv" not in figures and "shift_mv" not in figures
 
 
-# The trip point is searched in cycles 10 to 19 and again in cycles 78 to 81, about 2.5 us later.
-@pytest.mark.parametrize("drift, moved", [("0", 0), ("-15u", -0.037), ("15u", 0.037)])
+# The trip point is searched in cycles 10 to 19 and again in cycles 68 to 71, about 2.1 us later.
+@pytest.mark.parametrize("drift, moved", [("0", 0), ("-25u", -0.052), ("25u", 0.052)])
 def test_trip_voids_a_trip_point_that_drifts(tmp_path, drift, moved):
     figures, output = run_bench(tmp_path, "trip", offset="1.3m", drift=drift)
     before, after = trip_points(output)

@@ -67,3 +67,10 @@ runs at 3e-4.
    too small in the output-clamp npn, ran through in 53 s. So did a delay
    run at fast_hot that had stopped the same way. Every configuration now
    runs on the sparse solver.
+6. With the rated cells, the mirrored preamp layout and the stress
+   measurement, a trip run on the extracted preamp took 205 to 265 CPU s at
+   tt (sample 1, the machine shared with other runs), against some 128 s in
+   the last clean-clone CI. On that sample's deck KLU took 249 s and sparse
+   264 s, and the largest step at 1 ns instead of 0.2 ns saved 11 %; the
+   figures were the same in every case. Ripple searches of five steps, to
+   20 uV, had made each run 81 cycles; they went back to four (71 cycles).

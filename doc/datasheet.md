@@ -131,8 +131,8 @@ output pole lies near 150 kHz, so that integral holds the noise inside the
 pole and reads far below the noise that a decision sees in its window, which
 the latch-window row estimates from the model. ngspice has no periodic noise
 analysis, so both noise figures are estimates. The ripple searches end on a
-20 uV step, so each trip shift lies within 20 uV of its figure, and a shift
-below 20 uV reads 20 uV.
+40 uV step, so each trip shift lies within 40 uV of its figure, and a shift
+below 40 uV reads 40 uV.
 
 The trip shift against the ripple edge's time, from the edge sweeps in
 doc/runs/README.md (extracted, largest-offset and largest-shift samples):
