@@ -5,7 +5,9 @@ sorrel_trip model parameters: strongarm regeneration and SR latch delay from a d
 * differential output resistance and twice the differential capacitance
 .param pre_cm=2.4 rout=1.6meg cout=0.66p
 * lat from the clock run: its 10 to 90 % rise time
-.param lat_rise=0.1n tlat=3n
+* lat at 8 ns: the rated strongArm's narrow precharge pmos take some 5 ns to lift the output that the
+* SR latch's preset pulled low, and at 3 ns that output still stood low enough to decide 20 and 40 mV wrong
+.param lat_rise=0.1n tlat=8n
 .csparam vdd_c=vdd pre_cm_c=pre_cm tlat_c=tlat
 
 vdd vdd 0 {vdd}
