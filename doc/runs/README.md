@@ -107,3 +107,15 @@ alternate between about 0 and 2.5 mV with the input's sign.
 doc/delay_vs_overdrive.png, doc/ripple_shift.png and doc/powerup_cm.png were
 drawn by `make plots` (python3 -m sorrel_trip.plots, matplotlib 3.11.2) from
 delay_vs_overdrive.csv, the two ripple sweeps and powerup_cm_tt.csv.
+
+## Ramp with ibias 20 % off (design review U2)
+
+ramp_ibias.md and ramp_ibias.csv were written by `make ibias-ramp` on the
+tree of commit 7d2c1e1, with the preamp extracted: the ramp bench at tt,
+slow_cold and fast_hot, with ibias at 8 and 12 uA and vcm at 0.7 and 1.4 V.
+Every one of the 12 runs decided every input beyond 10 mV correctly. The npn
+tail stayed 158.8 mV or more above its saturation voltage (fast_hot, 8 uA,
+vcm 1.4 V). The largest npn Vce was 1.369 V (fast_hot, 12 uA, vcm 1.4 V),
+within the kit's BVceo of 1.4 V and against 1.135 V at 10 uA in the same
+corner: vcas, from the pmos mirrors, follows ibias, and the cascodes lift
+the collectors with it. The crossings were not rerun with this design.
