@@ -111,7 +111,7 @@ delay_vs_overdrive.csv, the two ripple sweeps and powerup_cm_tt.csv.
 ## Ramp with ibias 20 % off (design review U2)
 
 ramp_ibias.md and ramp_ibias.csv were written by `make ibias-ramp` on the
-tree of commit 7d2c1e1, with the preamp extracted: the ramp bench at tt,
+tree of commit f844fa5, with the preamp extracted: the ramp bench at tt,
 slow_cold and fast_hot, with ibias at 8 and 12 uA and vcm at 0.7 and 1.4 V.
 Every one of the 12 runs decided every input beyond 10 mV correctly. The npn
 tail stayed 158.8 mV or more above its saturation voltage (fast_hot, 8 uA,
