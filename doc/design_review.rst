@@ -301,7 +301,7 @@ extracted preamp.
        at 10/3 of MPG, so the bases sit at 1.67 Vbe whatever ibias. The
        datasheet gives ibias as 8 to 12 uA.
      - pair_saturated_bias and tail_saturated_bias at 8 and 12 uA, vcm 0.7
-       and 1.4 V, every corner, in CI ({U2}). {U2ramp}
+       and 1.4 V, every corner, in CI ({U2}). The ramp ran once at 8 and 12 uA at every corner and vcm outside CI, with every decision right (doc/runs/README.md); the crossings were not rerun.
    * - U3
      - device stress: 0.45 and 0.4 um devices switching rail to rail at
        3.6 V; dp and dn 0.27 V above the supply's peak, clkgen's lx 0.37 V,
@@ -310,7 +310,7 @@ extracted preamp.
      - serious
      - every device of clkgen, the strongArm, the SR latch and the preamp's
        switches at 0.6 um (nmos) and 0.5 um (pmos) or more; lx no longer
-       floats, smpd and refd are held by stiffer nmos, {U3latch}, and each
+       floats, smpd and refd are held by stiffer nmos, the strongArm's cross-coupled pmos widened, its precharge gates slowed and its tail given 24 fF, the SR latch's stack nodes tied low (design notes "Clock generator nodes beyond the rails" and "Latch nodes beyond the rails"), and each
        C2 plate has 20 fF to vss (design note "C2 plates kicked above vdd").
      - the stress measurement of every node and MOS gate (sorrel_trip/
        stress.py, typed out from the cells' netlists) in the powerup and trip

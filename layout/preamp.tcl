@@ -35,9 +35,10 @@ proc place {cell x y} {
 # A net named again in a channel is a shield: a track on it from the net's leftmost spine to past its
 # neighbours' ends. A "-" leaves its slot empty.
 
-proc row {name y channel} {
+proc row {name y channel {under ""}} {
     set ::base($name) $y
     set ::channel_of($name) $channel
+    set ::under($name) $under
     set ::risers($name) {}
 }
 
@@ -70,12 +71,19 @@ proc reach {channel net pick} {
     return $y
 }
 
-proc riser {row net x y} {
-    set channel $::channel_of($row)
-    set top [track_y $channel $net]
-    rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {max([reach $channel $net max] + 0.145, $y + 0.6)}]
+# a riser from below the row goes down to the channel under it
+proc riser {row net x y {side top}} {
+    if {$side eq "bottom"} {
+        set channel $::under($row)
+        set end [track_y $channel $net]
+        rect m3 [expr {$x - 0.1}] [expr {min([reach $channel $net min] - 0.145, $y - 0.6)}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    } else {
+        set channel $::channel_of($row)
+        set end [track_y $channel $net]
+        rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {max([reach $channel $net max] + 0.145, $y + 0.6)}]
+    }
     square via2 $x $y 0.1
-    square via3 $x $top 0.1
+    square via3 $x $end 0.1
     lappend ::extent($channel,$net) $x
     lappend ::risers($row) [list $x $net]
 }
@@ -106,9 +114,10 @@ proc pin {net channel} {
 
 # devices
 
-# origin at the active's lower left; gate bar above the fingers, contacted right of the last strip, or left
-# of the first when flipped (the mirror image), or over the finger when centred (one finger only)
-proc mos {row name cell x drain gate source {shape plain}} {
+# origin at the active's lower left; gate bar above the fingers, or below them on the bottom side, contacted
+# right of the last strip, or left of the first when flipped (the mirror image), or over the finger when
+# centred (one finger only)
+proc mos {row name cell x drain gate source {shape plain} {side top}} {
     if {![regexp {^(n|p)mos_w([0-9p]+)_l([0-9p]+)_ng([0-9]+)$} $cell - type width length fingers]} {
         error "$name: $cell is no mos cell"
     }
@@ -120,20 +129,21 @@ proc mos {row name cell x drain gate source {shape plain}} {
     set dir [expr {$shape eq "flip" ? -1 : 1}]
     place $cell $x $y
 
-    set gy [expr {$y + $h + 0.4}]
+    set edge [expr {$side eq "bottom" ? $y - 0.55 : $y + $h + 0.18}]
+    set gy [expr {$side eq "bottom" ? $y - 0.4 : $y + $h + 0.4}]
     if {$shape eq "centre"} {
         if {$fingers != 1} { error "$name: only one finger can be contacted over itself" }
         set gx [at [expr {0.15 + $pitch / 2}]]
-        rect poly [at 0.34] [expr {$y + $h + 0.18}] [at [expr {0.34 + [um $length]}]] [expr {$y + $h + 0.55}]
+        rect poly [at 0.34] $edge [at [expr {0.34 + [um $length]}]] [expr {$edge + 0.37}]
     } else {
         set gx [at [expr {$active + 0.4}]]
-        rect poly [at 0.34] [expr {$y + $h + 0.18}] [at [expr {$active + 0.55}]] [expr {$y + $h + 0.55}]
+        rect poly [at 0.34] $edge [at [expr {$active + 0.55}]] [expr {$edge + 0.37}]
     }
     rect m1 [expr {$gx - 0.16}] [expr {$gy - 0.15}] [expr {$gx + 0.16}] [expr {$gy + 0.15}]
     square pc $gx $gy 0.08
     rect m2 [expr {$gx - 0.16}] [expr {$gy - 0.23}] [expr {$gx + 0.16}] [expr {$gy + 0.23}]
     square via1 $gx $gy 0.1
-    riser $row $gate $gx $gy
+    riser $row $gate $gx $gy $side
 
     if {$fingers == 1} {
         set ys [expr {$y + $h / 2}]
@@ -377,15 +387,19 @@ proc apart {where verticals distance} {
 
 # floorplan
 # Each differential pair's tracks lie side by side with a vss shield on either side, those of b and of the
-# outputs one slot apart to keep their capacitance low, and the halves' devices are mirror images about
-# the pair's axis, so that each half meets the same neighbours.
+# outputs one slot apart to keep their capacitance low, those of the C2 plates and cmfb one slot from their
+# shields, and the halves' devices are mirror images about the pair's axis, so that each half meets the
+# same neighbours.
+# The clock phases' gates in the pmos row are contacted below the devices and go down to tracks at the top
+# of c2, so that no phase riser runs beside a signal riser and every signal net sees a phase and its
+# complement alike.
 
 row r1 5.0 c1
 channel c1 26.5 {vss nbias e2 bdrv bgate pb nbr vdd vcg stb nk}
 row r2 34.5 c2
-channel c2 75.2 {vss c1 c2 vss - b1 - b2 - vss - outp - outn - vss vdd e2 nq nf nr0 r0a r0b ncr vset va vcas ng pg vbrep vrg nbr nbias bdrv nz}
-row r3 101.0 c3
-channel c3 114.6 {vss - outp - outn - vss x2a y2a y2b x2b vss - b1 - b2 - vss inp inn vss cmfb pgate vset vbrep ref ref_b smp smp_b eq eq_b vdd pb ng pg cs1 vcas va vrg nz vcg ibias bdrv}
+channel c2 75.2 {vss c1 c2 vss - b1 - b2 - vss - outp - outn - vss vdd e2 nq nf nr0 r0a r0b ncr vset va vcas ng pg vbrep vrg nbr nbias bdrv nz - ref ref_b smp smp_b eq eq_b}
+row r3 101.0 c3 c2
+channel c3 113.4 {vss - outp - outn - vss - x2a y2a y2b x2b - vss - b1 - b2 - vss inp inn vss - cmfb pgate vset vbrep - - - - - vdd pb ng pg cs1 vcas va vrg nz vcg ibias bdrv}
 
 ring 0 0 246.0 223.0
 tap r1 ptap vss 0.35 208.3
@@ -485,9 +499,9 @@ npn r2 DQ4 142.1 vss vss vss
 npn r2 QO1 147.9 outn outp outp
 npn r2 QO2 153.7 outp outn outn flip
 npn r2 DQ3 159.5 vss vss vss
-mos r3 MED3 nmos_w0p5_l0p6_ng1 220.25 outp eq_b outp
-mos r3 MEN nmos_w1_l0p6_ng1 222.93 outp eq outn centre
-mos r3 MED4 nmos_w0p5_l0p6_ng1 225.61 outn eq_b outn flip
+mos r3 MED3 nmos_w0p5_l0p6_ng1 220.25 outp eq_b outp plain bottom
+mos r3 MEN nmos_w1_l0p6_ng1 222.93 outp eq outn centre bottom
+mos r3 MED4 nmos_w0p5_l0p6_ng1 225.61 outn eq_b outn flip bottom
 
 # cascode, set-point and replica bias
 mos r3 MPC pmos_w10_l2_ng2 63.26 vcas pb vdd
@@ -537,11 +551,11 @@ foreach {name cell drain gate source twin twin_drain twin_source} {
     MED1 pmos_w1_l0p5_ng1 outp eq outp     MED2 outn outn
 } {
     set x [expr {$axis - 23.47 + 2.08 * $k}]
-    mos r3 $name $cell $x $drain $gate $source
-    mos r3 $twin $cell [expr {2 * $axis - $x - 1.18}] $twin_drain $gate $twin_source flip
+    mos r3 $name $cell $x $drain $gate $source plain bottom
+    mos r3 $twin $cell [expr {2 * $axis - $x - 1.18}] $twin_drain $gate $twin_source flip bottom
     incr k
 }
-mos r3 MEP pmos_w2_l0p5_ng1 [expr {$axis - 0.59}] outn eq_b outp centre
+mos r3 MEP pmos_w2_l0p5_ng1 [expr {$axis - 0.59}] outn eq_b outp centre bottom
 
 # plate capacitors at the ends of the switch row, mirrored as the switches are
 # Magic's extraction sees 8 um round a wire, so the loads stand over 8 um left of MCX2 and the vdd well runs
@@ -555,6 +569,9 @@ foreach {name net twin twin_net k} {MCX2 y2a MCX4 y2b 2 MCX1 x2a MCX3 x2b 1} {
 # C1, C2, COP and CON mirrored about the same axis inside a ring of dummy capacitors, slots 20 um apart
 # from 148, 151; the leads of C1 and C2 run on metal4 down the outer gaps, in mirrored order, and leave at
 # y 142
+# The leads run in the order outp, x2a, y2a, cmfb from the outside, so that each lead runs beside a net it
+# is joined to in refresh or beside the other plate of C2, and outp and cmfb stand 1 um from their
+# neighbours: outp beside y2a or cmfb adds to C1 and slows the common-mode loop.
 set exit 142.0
 mim cmim_w8p2_l8p2 168 151
 topvia 166 148 166 142.6
@@ -565,18 +582,18 @@ topvia 190 148 190 142.6
 drop outn 190 142.8 c3
 drop vdd 186 146.6 c3
 mim cmim_w8p2_l8p2 168 171
-topvia 164.5 171 158.4 171
-rect m5 158.6 167.6 163.4 168.4
+topvia 164.5 171 157.2 171
+rect m5 159.5 167.6 163.4 168.4
 mim cmim_w8p2_l8p2 188 171
-topvia 191.5 171 197.6 171
-rect m5 192.6 167.6 197.4 168.4
+topvia 191.5 171 198.8 171
+rect m5 192.6 167.6 196.5 168.4
 mim cmim_w14p2_l14p2 168 191
-topvia 161.5 194 157.2 194
-rect m5 157.4 187.6 160.4 188.4
+topvia 161.5 194 158.2 194
+rect m5 158.4 187.6 160.4 188.4
 mim cmim_w14p2_l14p2 188 191
-topvia 194.5 194 198.8 194
-rect m5 195.6 187.6 198.6 188.4
-foreach {net x y} {x2a 157.2 194  y2a 157.8 188  outp 158.4 171  cmfb 159.0 168  cmfb 197.0 168  outn 197.6 171  y2b 198.2 188  x2b 198.8 194} {
+topvia 194.5 194 197.8 194
+rect m5 195.6 187.6 197.6 188.4
+foreach {net x y} {outp 157.2 171  x2a 158.2 194  y2a 158.8 188  cmfb 159.9 168  cmfb 196.1 168  y2b 197.2 188  x2b 197.8 194  outn 198.8 171} {
     square via4 $x $y 0.1
     rect m4 [expr {$x - 0.15}] [expr {$exit - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     square via4 $x $exit 0.1
@@ -614,7 +631,8 @@ extend vdd 210.0 c3
 
 finish
 foreach net {vss bdrv bgate} { pin $net c1 }
-foreach net {vdd ibias inp inn outp outn pgate cmfb vset eq eq_b ref ref_b smp smp_b} { pin $net c3 }
+foreach net {vdd ibias inp inn outp outn pgate cmfb vset} { pin $net c3 }
+foreach net {eq eq_b ref ref_b smp smp_b} { pin $net c2 }
 
 gds write build/layout/preamp.gds
 quit -noprompt

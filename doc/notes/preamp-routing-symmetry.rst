@@ -61,3 +61,35 @@ track, and the cell grew to 246 um wide. Nothing new lies within 8 um of a
 pair net: nk and stb have no capacitance to any of them, and each pair
 capacitance of 1 fF or more reads as before to 0.01 fF. The delay bench reads
 the same trip point and hysteresis as before.
+
+The mirrored routing then missed cm_powerup on the extraction, with 87, 96
+and 93 mV at tt, slow_cold and fast_hot. Each gate riser of the CMFB switches
+and their dummies ran up beside the signal risers of its own and the next
+device, so each output had 5.2 fF to ref against 2.0 fF to ref_b, and each
+C2 plate 4.3 fF to ref and to smp against 1.9 fF to ref_b and to smp_b. The
+two phases of a pair switch in opposite directions at nearly the same
+instant, so only the difference is left on the node at every edge. Every
+switch of the row and of the equalizer now has its gate contacted below its
+active, and the six phases run on tracks at the top of c2, under the row.
+Each of outp, outn, the plates, cmfb, vset and vbrep then has under 0.2 fF to
+any phase and the same to both phases of a pair within 0.07 fF. At tt the
+error at cycle 100 reads 2.0 mV in reset and 3.1 mV at lat.
+
+What then sets cm_powerup is the second start, whose cmfb is held at vdd until
+10 ns before cycle 1: the loop removes about a third of the error in each
+cycle, and cycle 10 is the first that is measured. Removing groups of
+capacitors from the extracted netlist at slow_cold showed which of them slow
+the loop. The leads of C1 and C2 had run at a 0.6 um pitch in the order x2a,
+y2a, outp, cmfb, which gave outp 9.0 fF to y2a and 9.3 fF to cmfb, both in
+parallel with C1 in refresh, and the vss shields beside the plate tracks in c3
+gave x2a 17 fF to vss. The leads now run in the order outp, x2a, y2a, cmfb
+(outp 0.5 fF to y2a and 2.4 fF to cmfb), and the plate tracks and cmfb stand
+one slot from their shields (x2a 9.2 fF to vss). cm_powerup reads 33.4, 44.8
+and 33.3 mV at tt, slow_cold and fast_hot. The same start with the schematic
+reads 32.0, 40.2 and 34.6 mV over cycles 10 to 12, and with every capacitor of
+the extraction removed 36.0 mV at slow_cold. Most of what remains at slow_cold
+is the capacitance of pgate to vdd (21.5 fF), of the plates and cmfb to the
+supplies, and of the bias lines, each worth 1 to 2.5 mV in those runs. The
+outputs have 58.7 fF against 82.7 fF before, b1 and b2 29.6 fF as before, and
+the delay bench reads a trip point of 0.01 to 0.04 mV and a hysteresis of 0.02
+to 0.04 mV.

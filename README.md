@@ -161,6 +161,19 @@ of MCX2, the vdd well runs on 7 um past MCX4, and the vdd track of the top
 channel is carried on past the capacitor leads on the right. The spines of
 vcg, bdrv, nbr and vdd pass left of the loads, over neither output.
 
+The clock phases ref, ref_b, smp, smp_b, eq and eq_b never run beside a signal
+wire. Every switch of the CMFB row and every equalizer device has its gate
+contacted below its active, and the six phases run on tracks at the top of
+the middle channel, under the pmos row, which the signal risers leave upwards.
+Each of outp, outn, the C2 plates, cmfb, vset and vbrep then has under 0.2 fF
+to any phase, and the same to a phase and to its complement within 0.07 fF,
+so the charge that the opposite edges of the two put on it cancels (design
+note "Offset and hysteresis from the preamp's routing"). In the top channel
+the C2 plate tracks and cmfb stand one slot from their vss shields. The leads
+of C1 and C2 run in the order outp, x2a, y2a, cmfb from the outside, with outp
+and cmfb 1 um from their neighbours, because capacitance from outp to y2a or
+to cmfb adds to C1 and slows the common-mode loop at start-up.
+
 signoff/preamp.toml holds the preamp to DRC and LVS, its noise row and LU.b
 and the wide-metal spacing rules, which sorrel_trip/rules.py measures on the
 GDS, and plants a layout fault (tests/faults/tie_strip_missing.patch). The
