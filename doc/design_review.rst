@@ -291,7 +291,7 @@ extracted preamp.
        Every bench feeds ibias from 10 uA with 20 Mohm to vdd and 1 pF to
        vss.
      - bias_loop_stability, worst over 0 to 1 pF on the pin in the biasloop
-       bench, at every corner in CI ({U1}); pytest cases with the worst pin
+       bench, at every corner in CI (55.0 deg at worst, at tt); pytest cases with the worst pin
        capacitance last and in the middle of the sweep.
    * - U2
      - the input pair's saturation followed the bias current: at fast_hot,
@@ -301,7 +301,7 @@ extracted preamp.
        at 10/3 of MPG, so the bases sit at 1.67 Vbe whatever ibias. The
        datasheet gives ibias as 8 to 12 uA.
      - pair_saturated_bias and tail_saturated_bias at 8 and 12 uA, vcm 0.7
-       and 1.4 V, every corner, in CI ({U2}). The ramp ran once at 8 and 12 uA at every corner and vcm outside CI, with every decision right (doc/runs/README.md); the crossings were not rerun.
+       and 1.4 V, every corner, in CI (120 mV and 160 mV at worst, at fast_hot). The ramp ran once at 8 and 12 uA at every corner and vcm outside CI, with every decision right (doc/runs/README.md); the crossings were not rerun.
    * - U3
      - device stress: 0.45 and 0.4 um devices switching rail to rail at
        3.6 V; dp and dn 0.27 V above the supply's peak, clkgen's lx 0.37 V,
@@ -316,7 +316,7 @@ extracted preamp.
        stress.py, typed out from the cells' netlists) in the powerup and trip
        benches: rail_excursion_powerup, rail_excursion_ripple,
        gate_voltage_powerup and gate_voltage_ripple at every corner, in CI
-       ({U3}); pytest cases with known excursions in either order, one
+       (0.25 V through power-up and 0.24 V under the ripple in the 56 trip runs that ran, 4 having stopped on a timestep too small in the output-clamp npn; the largest gate voltage reads 1.03 to 1.06 times the supply's peak and is listed as unmet in signoff/pending); pytest cases with known excursions in either order, one
        during the supply ramp, and a node missing from the circuit.
    * - U4
      - the drawn preamp's routing gave the halves of each pair different
@@ -327,7 +327,7 @@ extracted preamp.
        shields with equal extents (design note "Offset and hysteresis from
        the preamp's routing").
      - trip_nominal (the delay bench's trip point with nominal devices, at
-       most 0.1 mV) at every corner and vcm 0.7 and 1.4 V, in CI ({U4}).
+       most 0.1 mV) at every corner and vcm 0.7 and 1.4 V, in CI (0.04 mV at worst; the mean offset of the 19 samples at tt that ran is +0.18 mV, against +1.16 mV before).
    * - U5
      - the datasheet named an nmos output clamp, drew the 1 kohm source
        resistors inside the IP, left the nominal offset out of the error
@@ -336,7 +336,7 @@ extracted preamp.
      - moderate
      - the datasheet mended; npn_vce_rated and npn_vce_powerup_rated (at
        most 1.4 V) beside the locked 1.5 V rows.
-     - the rows at every corner in CI ({U5}) and in the crossing
+     - the rows at every corner in CI (1.14 V on the ramp and 1.04 V through power-up, at worst) and in the crossing
        ff_cold_high_supply.
    * - U6
      - the ripple searches ended on a 40 uV step, so no search read below
