@@ -93,7 +93,10 @@ against 0.1 ns required.
 
 The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd low, cap
 and HBT slow) and fast_hot (ff, 3.6 V, 125 C, rppd high, cap and HBT fast).
-Figures marked extracted, and the model's agreement, were made by
+The table below is that of the design before the rated lengths, the pin
+cascode and the mirrored layout (design review U1 to U8); the README's
+results table holds the worst figures of the clean-clone `.ci/run` of commit
+6936b07. Figures marked extracted, and the model's agreement, were made by
 `signoff run signoff/sorrel_trip.toml` in the clean-clone `.ci/run` of commit
 a57bb7b, with the preamp simulated from its layout extracted with
 capacitance and the other cells from their schematics. Each figure is the
@@ -184,25 +187,30 @@ with mismatch, finds 0.36 mV.
 
 ## Error budget
 
-The budget sets each error against the 5 mV overdrive, at 3 sigma (99.73 %)
-for the random errors and at the worst edge time for the ripple.
+The budget sets each error against the 5 mV overdrive: the offset as the
+magnitude of its mean plus 3 sigma (99.73 %), the noise at 3 sigma, and the
+ripple shift at the trip bench's edge time. The figures come from the
+clean-clone `.ci/run` of commit 6936b07: the trip runs that gave figures (19
+of 20 at tt and fast_hot, 18 at slow_cold; the others stopped on a timestep
+too small in the output-clamp npn) and the model bench's latch-window noise.
 
-| Error | tt | slow_cold | fast_hot | View, run |
+| Error | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|
-| offset, 3 sigma | 4.29 mV | 3.72 mV | 5.64 mV | extracted, CI of a57bb7b |
-| noise, 3 sigma, latch window | 0.34 mV | 0.29 mV | 0.41 mV | model, make model-records |
-| noise, 3 sigma, .noise estimate at 125 C | 0.03 mV | 0.03 mV | 0.03 mV | extracted, CI of a57bb7b |
-| ripple shift, worst edge time | 0.36 mV | 0.28 mV | 0.44 mV | extracted, make ripple-sweep and CI of a57bb7b |
-| left of 5 mV, errors added | 0.01 mV | 0.71 mV | -1.49 mV | |
+| offset, mean | +0.18 mV | -0.11 mV | -0.01 mV | extracted |
+| offset, sigma | 1.34 mV | 1.22 mV | 1.67 mV | extracted |
+| offset, magnitude of the mean plus 3 sigma | 4.20 mV | 3.77 mV | 5.03 mV | extracted |
+| noise, 3 sigma, latch window | 0.41 mV | 0.34 mV | 0.52 mV | model |
+| ripple shift, trip bench | 0.12 mV | 0.04 mV | 0.12 mV | extracted |
+| left of 5 mV, errors added | 0.28 mV | 0.86 mV | -0.66 mV | |
 
-The rows added are the offset, the latch-window noise and the ripple shift.
-At tt the three take the whole overdrive, at slow_cold 0.71 mV is left, and
-at fast_hot they exceed it by 1.49 mV. Without the trim, an overdrive of 5 mV
-beyond the nominal trip point is decided correctly at fast_hot for offsets
-within 4.15 mV, 2.2 sigma of that corner's 20 samples. The offset draws of
-the attribution at tt (schematic, 1000 draws, doc/runs/README.md) put
-0.135 % of them below -4.29 mV and as many above 4.23 mV. The offset trim is what closes the
-budget at every corner.
+The mirrored layout of the preamp brought the mean offset from +1.16 mV at
+tt and +1.98 mV at fast_hot (the CI of a57bb7b) to within 0.2 mV. At tt the
+three errors take all but 0.28 mV of the overdrive, at slow_cold 0.86 mV is
+left, and at fast_hot they exceed it by 0.66 mV, mostly through the sigma of
+the untrimmed offset. The offset trim is what closes the budget at every
+corner. The ripple shifts were not swept over the edge time with this
+design; the sweep of the earlier design (doc/runs/README.md) found the
+bench's edge time the worst.
 
 ## Layout
 
