@@ -42,44 +42,61 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 
 ## Results
 
-doc/datasheet.md holds the results at each corner, marked model, schematic or
-extracted with the run that made each, the timing, the model and the error
-budget of offset, noise and ripple against the 5 mV overdrive. The clean-clone
-`.ci/run` of commit a57bb7b (8 cores, an empty HOME) ended SIGNOFF PASS on all
-three configurations, with all 18 rows of signoff/sorrel_trip.toml met, the
-model within 1.1 to 1.8 % of the transistors' delay at 5 mV, and all three
-faults caught.
+The worst figure of each row of signoff/sorrel_trip.toml over the corners, the
+input common modes and the 20 fixed-seed samples, from the clean-clone
+`.ci/run` of commit 6936b07 on 8 cores, with the preamp simulated from its
+extracted layout (capacitance only) and clkgen, the strongArm and the SR latch
+from their schematics. doc/datasheet.md has the timing, the model and the
+error budget.
 
-The crossing ff, -40 C, 3.6 V at vcm 1.4 V runs in CI from
-signoff/ff_cold_high_supply.toml (SIGNOFF PASS in the same run: npn Vce
-1.03 V on the ramp and 1.01 V through power-up, output common mode 29.8 mV).
+| Row | Limit | Worst over the corners | Where | Status |
+|---|---|---|---|---|
+| offset sigma, 20 samples at tt | at most 3 mV | 1.34 mV, 19 samples | tt | not measured: 1 run stopped |
+| clock-to-valid delay, 5 mV | at most 8 ns | 2.816 ns | fast_hot vcm=0.7 | met |
+| trip shift under 100 mV ripple | at most 2 mV | 0.12 mV, 56 runs | tt, fast_hot | not measured: 4 runs stopped |
+| trip shift, stretch | at most 0.5 mV | 0.12 mV, 56 runs | tt, fast_hot | not measured: 4 runs stopped (stretch) |
+| output common mode, cycles 10 to 100 | at most 50 mV | 44.798 mV | slow_cold | met |
+| input noise, .noise estimate at 125 C | at most 300 uV | 11.131 uV | fast_hot temp=125 | met |
+| supply power, tt | at most 2 mW | 1.5215 mW | tt | met |
+| model delay against transistors | at most 20 % | 1.301 % | slow_cold | met |
+| wrong ramp decisions, tt | at most 0 | 0 | tt | met |
+| wrong ramp decisions | at most 0 | 0 | tt vcm=0.7 | met |
+| npn Vce on the ramp | at most 1.5 V | 1.1364 V | fast_hot vcm=1.4 | met |
+| npn tail above saturation, ramp | at least 0 mV | 182.84 mV | fast_hot vcm=1.4 | met |
+| CM loop phase margin | at least 45 deg | 71.891 deg | slow_cold | met |
+| bias loop phase margin, pin 0 to 1 pF | at least 45 deg | 55.004 deg | tt | met |
+| reverse Vbe of the input npn, power-up | at most 0.8 V | 0.19463 V | slow_cold | met |
+| npn Vce through power-up | at most 1.5 V | 1.0444 V | fast_hot | met |
+| clkgen phase gap | at least 0.1 ns | 0.3025 ns | tt vcm=0.7 | met |
+| hysteresis | at most 0.2 mV | 0.04 mV | slow_cold vcm=0.7 | met |
+| input pair saturation | at least 0 mV | 154.16 mV | fast_hot vcm=0.7 | met |
+| input pair saturation, ibias 8 and 12 uA | at least 0 mV | 120.13 mV | fast_hot ibias_ua=12 vcm=0.7 | met |
+| npn tail saturation, ibias 8 and 12 uA | at least 0 mV | 160.44 mV | fast_hot ibias_ua=8 vcm=1.4 | met |
+| node beyond a rail, power-up | at most 0.3 V | 0.25113 V | tt | met |
+| node beyond a rail, ripple | at most 0.3 V | 0.24 V, 56 runs | tt | not measured: 4 runs stopped |
+| gate voltage over supply peak, power-up | at most 1 | 1.0555 | slow_cold | missed |
+| gate voltage over supply peak, ripple | at most 1 | 1.046, 56 runs | fast_hot | not measured: 4 runs stopped |
+| nominal trip point, extracted preamp | at most 0.1 mV | 0.04 mV | fast_hot vcm=0.7 | met |
+| npn Vce on the ramp, kit rating | at most 1.4 V | 1.1364 V | fast_hot vcm=1.4 | met |
+| npn Vce through power-up, kit rating | at most 1.4 V | 1.0444 V | fast_hot | met |
 
-The six crossings of the design review (ss or ff at the far ends of supply
-and temperature, with the passives at the other extreme) were run once by
-`make crossings`, and every row is met at every one of them; every figure is
-in doc/crossings/. The ripple edge was swept by `make ripple-sweep` on the
-largest-offset and largest-shift samples of each corner, in 0.5 ns steps over
-every edge position and in 0.1 ns steps through the latch's window
-(doc/runs/README.md). The worst edge lies from about 1.2 ns before a rising
-clock edge to the clock edge, so the trip bench puts its ripple at 4.5 ns,
-which meets it, and its worst shift in the sweeps is the bench's own 0.44 mV
-at fast_hot. `make offset-attribution` put the offset sigma at tt on the
-schematic at 1.18 mV for the input pair, 0.51 mV for the loads, 0.52 mV for
-the npn pair, 0.77 mV for the strongArm and 0.04 mV for the rest, 1.59 mV in
-quadrature against 1.59 mV with every device's mismatch on
-(doc/runs/offset_attribution.md). What is not met or not built yet is listed
-in signoff/pending.
+That run ended SIGNOFF PASS on preamp and ff_cold_high_supply and SIGNOFF
+FAIL on sorrel_trip. 4 of its 60 trip runs stopped on a timestep too small in
+the output-clamp npn, which left offset_sigma, ripple_shift and the stress row
+under the ripple unmeasured; the 19 tt samples that ran give a sigma of
+1.34 mV, and the 56 runs a largest shift of 0.12 mV. Those rows and the two
+rows of the largest gate voltage (unmet, with their attempts) have been
+listed in signoff/pending since that run. Both circuit faults were caught. The bench runs took 232.0 CPU
+minutes by ngspice's own count and the whole `.ci/run` 34 min 1 s of
+wall time, above the budget of 170 CPU minutes and 30 minutes (ci_time in
+signoff/pending); it has not been run on 2 cores.
 
-CI time. The bench runs of that `.ci/run` took 153.9 CPU minutes by
-ngspice's own count as it printed (trip 83.3, powerup 28.3 in four runs with
-the crossing's, the cmfb fault's three powerup reruns 19.2, ramp 9.7, delay
-5.7, the model bench 4.8, the rest 3.0), alone on the machine, and the whole
-`.ci/run` 37.3 minutes of wall time on 8 cores. It has not been run on 2
-cores. That is some 25 % above the budget of about 120 CPU minutes and 30
-minutes, and is listed in signoff/pending (ci_time). The trip runs are 71
-cycles long, and every configuration in signoff/ runs at reltol 3e-4, which
-cut the trip and powerup runs by 40 to 50 % against 1e-4 with the same
-offsets (design note "The trip bench took too long on the extracted core").
+The six crossings (`make crossings`), the ripple-edge sweeps (`make
+ripple-sweep`) and the offset attribution (`make offset-attribution`) were
+run with the design before the rated lengths and the pin cascode, and have
+not been rerun; their records in doc/crossings/ and doc/runs/ name those
+runs. The ramp at 8 and 12 uA of ibias was run with this design
+(doc/runs/README.md).
 
 ## Use
 
