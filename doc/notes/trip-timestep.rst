@@ -42,3 +42,10 @@ Attempts, each on both runs' own decks:
    gmin 1e-10 is kept for every configuration. It adds 0.1 nA a volt across
    each junction, some 0.5 nA onto cmfb's 1 pF, which moves it by 9 uV in a
    20 ns phase.
+5. In the clean-clone `.ci/run` of commit 6936b07, on the extracted preamp
+   with sparse, gear, reltol 3e-4 and gmin 1e-10, 4 of the 60 trip runs still
+   stopped in xqo2 (tt sample 18 at 2.04 us, slow_cold samples 16 and 20,
+   fast_hot sample 6). On the schematic, single decks had run through with
+   trapezoidal integration or reltol 1e-4, but neither was tried on these
+   runs. offset_sigma, ripple_shift and the stress rows under the ripple are
+   listed in signoff/pending meanwhile.
