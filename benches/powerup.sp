@@ -39,11 +39,6 @@ save v(vdd) v(xdut.pre_p) v(xdut.pre_n) v(xdut.vset) v(xdut.lat) v(xdut.dp) v(xd
 save v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.e2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
 save v(xdut.xpreamp.vcas)
 .include ../build/stress/stress_save.inc
-set stress_beyond_v = 0
-set stress_gate_v = 0
-set stress_vdd_peak = 0
-set stress_beyond_node = none
-set stress_gate_device = none
 set worst = 0
 set vce_worst = 0
 set vbe_worst = -10
@@ -146,11 +141,7 @@ let vce_max_v = $vce_worst
 let vbe_reverse_max_v = $vbe_worst
 let vcas_max_v = $vcas_worst
 print vce_max_v vbe_reverse_max_v vcas_max_v
-let rail_excursion_v = $stress_beyond_v
-let gate_over_supply = $stress_gate_v / $stress_vdd_peak
-echo largest excursion beyond a rail: $stress_beyond_node
-echo largest gate voltage: $stress_gate_device, over a supply peak of $stress_vdd_peak V
-print rail_excursion_v gate_over_supply
+.include stress_figures.inc
 rusage time
 .endc
 .end

@@ -60,11 +60,6 @@ con outn 0 50f
 set num_threads=1
 save v(outp) v(outn) v(vdd) v(xdut.lat) v(xdut.dp) v(xdut.dn)
 .include ../build/stress/stress_save.inc
-set stress_beyond_v = 0
-set stress_gate_v = 0
-set stress_vdd_peak = 0
-set stress_beyond_node = none
-set stress_gate_device = none
 let coarse = 5.12m
 let fine = 0.32m
 let trip = 0
@@ -190,11 +185,7 @@ end
 * device stress from the end of the supply ramp
 let stress_from = 100n
 .include ../build/stress/stress_measure.inc
-let rail_excursion_v = $stress_beyond_v
-let gate_over_supply = $stress_gate_v / $stress_vdd_peak
-echo largest excursion beyond a rail: $stress_beyond_node
-echo largest gate voltage: $stress_gate_device, over a supply peak of $stress_vdd_peak V
-print rail_excursion_v gate_over_supply
+.include stress_figures.inc
 
 * a search that ends within its last step of its range's edge never crossed the trip point
 let coarse_edge = 2 * coarse - 2 * coarse / 2^coarse_steps_c

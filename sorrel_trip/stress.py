@@ -128,7 +128,10 @@ def measurement(top_text, cells):
 
 def includes(nodes, pairs):
     saves = sorted(set(nodes) | {e for pair in pairs for e in pair if e != "0"} | {"v(vdd)"})
-    save = ["* typed out by sorrel_trip/stress.py from the cells' netlists: every node of the comparator"]
+    save = ["* typed out by sorrel_trip/stress.py from the cells' netlists: every node of the comparator, and the",
+            "* worst figures that stress_measure.inc raises, from zero",
+            "set stress_beyond_v = 0", "set stress_gate_v = 0", "set stress_vdd_peak = 0",
+            "set stress_beyond_node = none", "set stress_gate_device = none"]
     for i in range(0, len(saves), 8):
         save.append("save " + " ".join(saves[i:i + 8]))
     measure = ["* typed out by sorrel_trip/stress.py from the cells' netlists: every node beyond the rails and",

@@ -20,7 +20,8 @@ def run_bench(tmp_path, bench, standin=STANDIN, source=None, **params):
     text = (source or ROOT / "benches" / f"{bench}.sp").read_text()
     assert INCLUDE in text
     text = text.replace(INCLUDE, f".include {standin}")
-    text = text.replace(".include bias_source.inc", f".include {ROOT / 'benches' / 'bias_source.inc'}")
+    for include in ("bias_source.inc", "stress_figures.inc"):
+        text = text.replace(f".include {include}", f".include {ROOT / 'benches' / include}")
     text = stress_on_outputs(tmp_path, text)
     settings = " ".join(f"{key}={value}" for key, value in params.items())
     text, count = re.subn(r"^(xdut .* sorrel_trip)$", rf"\1 {settings}", text, flags=re.M)
@@ -581,13 +582,14 @@ def test_pair_margin_of_the_worse_side(tmp_path, b1, b2):
     assert figures["margin_mv"] == pytest.approx(expected, abs=1)
 
 
-def test_pair_fails_without_the_pair_nodes(tmp_path):
+@pytest.mark.parametrize("source, figure", [("vcs1 cs1 vss {cs1}\n", "margin_mv"), ("vnbias nbias vss 0.65\n", "tail_margin_mv")])
+def test_pair_fails_without_its_nodes(tmp_path, source, figure):
     standin = (ROOT / "tests" / "cases" / "cm_loop_standin.spice").read_text()
-    assert "vcs1 cs1 vss {cs1}\n" in standin
-    garbled = tmp_path / "no_pair.spice"
-    garbled.write_text(standin.replace("vcs1 cs1 vss {cs1}\n", ""))
+    assert source in standin
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(standin.replace(source, ""))
     figures, output = run_pair(tmp_path, standin=garbled)
-    assert voided(figures, output, "margin_mv")
+    assert voided(figures, output, figure)
 
 
 @pytest.mark.parametrize("e2", [0.3, 0.5])
@@ -598,15 +600,6 @@ def test_pair_tail_margin(tmp_path, e2):
     assert not errors(output)
     # within one 5 mV step of the bench's sweep
     assert figures["tail_margin_mv"] == pytest.approx((e2 - vdsat) * 1e3, abs=5)
-
-
-def test_pair_fails_without_the_tail_gate(tmp_path):
-    standin = (ROOT / "tests" / "cases" / "cm_loop_standin.spice").read_text()
-    assert "vnbias nbias vss 0.65\n" in standin
-    garbled = tmp_path / "no_tail.spice"
-    garbled.write_text(standin.replace("vnbias nbias vss 0.65\n", ""))
-    figures, output = run_pair(tmp_path, standin=garbled)
-    assert voided(figures, output, "tail_margin_mv")
 
 
 def test_pair_fails_at_an_operating_point_off_vset(tmp_path):

@@ -18,9 +18,6 @@ vib ibias 0 2
 xdut vdd 0 inp inn clk ibias outp outn sorrel_trip {settings}
 .control
 .include stress_save.inc
-set stress_beyond_v = 0
-set stress_gate_v = 0
-set stress_vdd_peak = 0
 tran 0.2n 1u
 let stress_from = 100n
 .include stress_measure.inc
