@@ -69,9 +69,14 @@ mirrors draw current, and then turns off for good.
 
 ## Timing
 
-Times from clk at vdd/2, at vcm 1.05 V, all from the model bench in
-`make model-records`: its clock run and delay deck with the preamp extracted,
-and the model's own terms.
+The table and the plot below are those of the earlier design, before the
+rated device lengths and the pin cascode (design review U1 and U3). They
+come from `make model-records` on commit ed0b4cd (doc/runs/README.md): the
+model bench's clock run and delay deck with the preamp extracted, and the
+model's own terms, with times from clk at vdd/2 at vcm 1.05 V. The present
+design decides later than the table shows. Its clock-to-valid delay at
+5 mV is the delay row of the README's results, and its smallest clkgen
+edge gap the clock_gap row there.
 
 | Step | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|
@@ -83,9 +88,8 @@ and the model's own terms.
 | clk to valid, 5 mV | 1.88 ns | 2.01 ns | 1.94 ns | model |
 | clk to valid, 5 mV | 1.90 ns | 2.05 ns | 1.96 ns | extracted |
 
-The smallest gap between any two clkgen edges is 0.185, 0.201 and 0.189 ns
-at the three corners (clock_gap row, in the CI run named under Results),
-against 0.1 ns required.
+In the same run of the earlier design, the model's delay against overdrive
+beside the transistor delays at 1, 5 and 20 mV:
 
 ![Delay against overdrive](delay_vs_overdrive.png)
 
@@ -166,6 +170,11 @@ from eq opening to lat. The strongArm takes t_fixed + tau ln(vdd/2 / dv)
 from lat to outputs vdd/2 apart, fitted to inputs of 20 to 320 mV of both
 signs. The delay adds clkgen's lat delay and the SR latch's.
 
+The parameters below are those of the earlier design, from the model bench
+in `make model-records` on commit ed0b4cd, the run of the Timing table. The
+present design's model delay is held against its transistors by the row
+model_delay, whose worst figure is in the README's results.
+
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | A_0, decision phase | 32100 | 43800 | 20200 |
@@ -180,10 +189,10 @@ through the decision's own response: a point sample of the equalised output
 plus the integral over the gap and the strongArm's fixed delay. The offset is
 the attribution's device groups in quadrature (design note "Offset above the
 hand sum: the latch's share"). The supply coupling is the preamp output at
-lat that a 100 mV supply step adds, over the gain at lat. Its worst, 0.19 mV
-at tt for a step 2.1 ns before lat, comes from the extracted layout's
-asymmetry alone, since the model bench runs without mismatch. The trip bench,
-with mismatch, finds 0.36 mV.
+lat that a 100 mV supply step adds, over the gain at lat. In the run of
+commit ed0b4cd its worst was 0.19 mV at tt, for a step 2.1 ns before lat,
+from the extracted layout's asymmetry alone, since the model bench runs
+without mismatch.
 
 ## Error budget
 
