@@ -53,67 +53,12 @@ foreach start 1 2
     alter voff dc = 0
   end
   tran 0.2n $&tstop_c 0 0.5n uic
-  let err = abs((v(xdut.pre_p) + v(xdut.pre_n)) / 2 - v(xdut.vset))
-  let dsum = v(xdut.dp) + v(xdut.dn)
-  let worst = $worst
-  let k = 10
-  while k <= 100
-
-    * reset phase, the instant lat rises, and the latch integration
-    let tk = tfirst_c + (k - 1) * tclk_c
-    let tb = tk - 1n
-    set tk = $&tk
-    set tb = $&tb
-    meas tran e_reset find err at=$tb
-    * a cycle where lat doesn't rise, or neither dp nor dn falls before lat falls, voids the run
-    let tlat = 0
-    meas tran tlat when v(xdut.lat)=$half rise=1 td=$tk
-    if tlat < tk
-      let tlat = tk + 1n
-      set missed = 1
-    end
-    let tl = tlat - 0.05n
-    set tl = $&tl
-    set tlat = $&tlat
-    let tdec = 0
-    meas tran tdec when dsum=$both fall=1 td=$tlat
-    if tdec < tlat
-      let tdec = tlat + 0.5n
-      set missed = 1
-    end
-    if tdec > tlat + tclk_c / 2
-      set missed = 1
-    end
-    set tdec = $&tdec
-    meas tran e_lat find err at=$tl
-    meas tran e_latch max err from=$tlat to=$tdec
-
-    let here = e_reset
-    if e_lat > here
-      let here = e_lat
-    end
-    if e_latch > here
-      let here = e_latch
-    end
-    if here > worst
-      let worst = here
-    end
-    let k = k + 1
-  end
+.include cm_error.inc
   set worst = $&worst
   echo start $start: worst common-mode error $worst V
 
-  * every npn from t = 0 on, the overload included: clamps conduct on base-collector junctions
-  let vce_top = 0
-  foreach vce v(xdut.xpreamp.c1)-v(xdut.xpreamp.e2) v(xdut.xpreamp.c2)-v(xdut.xpreamp.e2) v(xdut.xpreamp.nq) abs(v(xdut.xpreamp.b1)-v(xdut.xpreamp.b2)) abs(v(xdut.pre_p)-v(xdut.pre_n))
-    if vecmax($vce) > vce_top
-      let vce_top = vecmax($vce)
-    end
-  end
-  let vbe_top = vecmax(v(xdut.xpreamp.e2) - v(xdut.xpreamp.b1))
-  if vecmax(v(xdut.xpreamp.e2) - v(xdut.xpreamp.b2)) > vbe_top
-    let vbe_top = vecmax(v(xdut.xpreamp.e2) - v(xdut.xpreamp.b2))
-  end
+  * every npn from t = 0 on, the overload included
+.include npn_vce.inc
   let vcas_top = vecmax(v(xdut.xpreamp.vcas))
   echo start $start: largest npn Vce $&vce_top V, reverse Vbe $&vbe_top V, vcas $&vcas_top V
   if vce_top > $vce_worst

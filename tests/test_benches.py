@@ -20,8 +20,8 @@ def run_bench(tmp_path, bench, standin=STANDIN, source=None, **params):
     text = (source or ROOT / "benches" / f"{bench}.sp").read_text()
     assert INCLUDE in text
     text = text.replace(INCLUDE, f".include {standin}")
-    for include in ("bias_source.inc", "stress_figures.inc"):
-        text = text.replace(f".include {include}", f".include {ROOT / 'benches' / include}")
+    for include in (ROOT / "benches").glob("*.inc"):
+        text = text.replace(f".include {include.name}", f".include {include}")
     text = stress_on_outputs(tmp_path, text)
     settings = " ".join(f"{key}={value}" for key, value in params.items())
     text, count = re.subn(r"^(xdut .* sorrel_trip)$", rf"\1 {settings}", text, flags=re.M)
@@ -302,6 +302,56 @@ def test_powerup_reports_the_npn_voltages(tmp_path, nodes, figure, expected):
     figures, output = run_bench(tmp_path, "powerup", cm_error="20m", **nodes)
     assert not errors(output)
     assert figures[figure] == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("cm_error, spike, spike_at, expected", [
+    ("20m", "60m", "0.95n", 80),     # inside the strongArm's integration
+    ("20m", "60m", "38.96n", 80),    # 1 ns before the next rising edge
+    ("20m", "60m", "5n", 20),        # in the decision phase, where no sample falls
+    ("-30m", "0", "5n", 30),
+])
+def test_pattern_samples_the_common_mode(tmp_path, cm_error, spike, spike_at, expected):
+    figures, output = run_bench(tmp_path, "pattern", cm_error=cm_error, spike=spike, spike_at=spike_at)
+    assert not errors(output)
+    assert figures["cm_error_mv"] == pytest.approx(expected, abs=1)
+
+
+@pytest.mark.parametrize("cycle, expected", [(9, 20), (10, 80), (100, 80), (101, 20)])
+def test_pattern_samples_cycles_10_to_100(tmp_path, cycle, expected):
+    figures, output = run_bench(tmp_path, "pattern", cm_error="20m", spike="60m", spike_at="0.95n", spike_cycle=cycle)
+    assert not errors(output)
+    assert figures["cm_error_mv"] == pytest.approx(expected, abs=1)
+
+
+@pytest.mark.parametrize("settings", [
+    dict(offset="6m"),               # the +-5 mV decisions go one way
+    dict(swap=1),
+    dict(miss=40),                   # no decision in cycle 40
+    dict(lat_stuck=1),
+])
+def test_pattern_voids_a_wrong_or_missing_decision(tmp_path, settings):
+    figures, output = run_bench(tmp_path, "pattern", cm_error="20m", **settings)
+    assert voided(figures, output, "cm_error_mv")
+
+
+@pytest.mark.parametrize("nodes, expected", [
+    (dict(vce1=1.3), 1.3),
+    (dict(vce2=1.45), 1.45),
+    (dict(vcer=1.4), 1.4),
+    (dict(vceo=-1.3), 1.3),
+    (dict(vceb=1.2), 1.2),
+])
+def test_pattern_reports_the_largest_npn_vce(tmp_path, nodes, expected):
+    figures, output = run_bench(tmp_path, "pattern", cm_error="20m", **nodes)
+    assert not errors(output)
+    assert figures["vce_max_v"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_pattern_fails_without_a_comparator(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no comparator here\n")
+    figures, output = run_bench(tmp_path, "pattern", standin=empty)
+    assert "cm_error_mv" not in figures and "vce_max_v" not in figures
 
 
 def loop_phase_margin(gm, ro=10e6, co=150e-15, r2=10e3, c2=159.15e-15, c1=100e-15, cg=600e-15, cw=2e-15):
