@@ -47,6 +47,7 @@ con outn 0 50f
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(xdut.pre_p) v(xdut.pre_n) v(xdut.vset) v(xdut.lat) v(xdut.dp) v(xdut.dn)
 save v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.e2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
+save v(xdut.xpreamp.rl1) v(xdut.xpreamp.rl2)
 let half = vdd_c / 2
 let both = 1.5 * vdd_c
 set half = $&half

@@ -37,6 +37,7 @@ shold xdut.cmfb vdd hold 0 holdswitch
 set num_threads=1
 save v(vdd) v(xdut.pre_p) v(xdut.pre_n) v(xdut.vset) v(xdut.lat) v(xdut.dp) v(xdut.dn)
 save v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.e2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
+save v(xdut.xpreamp.rl1) v(xdut.xpreamp.rl2)
 save v(xdut.xpreamp.vcas)
 .include ../build/stress/stress_save.inc
 set worst = 0

@@ -37,6 +37,7 @@ xtrev drev grep 0 0 sg13_hv_nmos w=400u l=1u ng=20 m=1 as=82p ad=76p ps=448u pd=
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(drep) i(vdrep) i(vdrev) v(xdut.xpreamp.e2) v(xdut.xpreamp.c1) v(xdut.xpreamp.c2) v(xdut.xpreamp.b1) v(xdut.xpreamp.b2) v(xdut.xpreamp.nq)
+save v(xdut.xpreamp.rl1) v(xdut.xpreamp.rl2)
 save v(xdut.xpreamp.nbias) v(xdut.lat) v(xdut.dp) v(xdut.dn)
 let t_hold = tramp0_c - 20n
 set t_hold = $&t_hold
@@ -102,11 +103,12 @@ set t10 = $&t10
 set tend = $&tstop_c
 let vce1 = v(xdut.xpreamp.c1) - v(xdut.xpreamp.e2)
 let vce2 = v(xdut.xpreamp.c2) - v(xdut.xpreamp.e2)
-let vceb = abs(v(xdut.xpreamp.b1) - v(xdut.xpreamp.b2))
+let vcek1 = v(xdut.xpreamp.rl2) - v(xdut.xpreamp.b1)
+let vcek2 = v(xdut.xpreamp.rl1) - v(xdut.xpreamp.b2)
 let vceo = abs(v(xdut.pre_p) - v(xdut.pre_n))
 let vcer = v(xdut.xpreamp.nq)
 let vce_max_v = 0
-foreach vce vce1 vce2 vceb vceo vcer
+foreach vce vce1 vce2 vcek1 vcek2 vceo vcer
   meas tran vce_top max $vce from=$t10 to=$tend
   if vce_top > vce_max_v
     let vce_max_v = vce_top

@@ -11,8 +11,9 @@ load preamp -silent
 set spines {}
 set drops {}
 set shields {}
+set shared {}
 # the halves of each differential pair: their tracks in a channel get the same extent
-array set partner {b1 b2 b2 b1 c1 c2 c2 c1 outp outn outn outp inp inn inn inp x2a x2b x2b x2a y2a y2b y2b y2a}
+array set partner {b1 b2 b2 b1 rl1 rl2 rl2 rl1 c1 c2 c2 c1 outp outn outn outp inp inn inn inp x2a x2b x2b x2a y2a y2b y2b y2a}
 
 proc um {text} { return [expr {double([string map {p .} $text])}] }
 proc fmt {value} { return [format %.3f $value] }
@@ -33,7 +34,7 @@ proc place {cell x y} {
 # Every terminal rises on metal3 to its net's metal4 track in the channel above its row. Spines on metal5
 # join a net's tracks in several channels, and drops on metal5 bring the capacitors to a channel.
 # A net named again in a channel is a shield: a track on it from the net's leftmost spine to past its
-# neighbours' ends. A "-" leaves its slot empty.
+# neighbours' ends. A "-" leaves its slot empty, and nets joined by "|" share a slot over spans apart.
 
 proc row {name y channel {under ""}} {
     set ::base($name) $y
@@ -45,13 +46,16 @@ proc row {name y channel {under ""}} {
 proc channel {name y nets} {
     set ::order($name) $nets
     set i 0
-    foreach net $nets {
+    foreach slot $nets {
         set y_track [expr {$y + 0.3 + 0.6 * $i}]
-        if {[info exists ::track($name,$net)]} {
-            lappend ::shields [list $name $net $y_track $i]
-        } elseif {$net ne "-"} {
-            set ::track($name,$net) $y_track
-            set ::extent($name,$net) {}
+        if {[llength [split $slot |]] > 1} { lappend ::shared [list $name [split $slot |]] }
+        foreach net [split $slot |] {
+            if {[info exists ::track($name,$net)]} {
+                lappend ::shields [list $name $net $y_track $i]
+            } elseif {$net ne "-"} {
+                set ::track($name,$net) $y_track
+                set ::extent($name,$net) {}
+            }
         }
         incr i
     }
@@ -339,6 +343,13 @@ proc finish {} {
         set ::span($entry) [list $left $right]
         rect m4 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
+    foreach slot $::shared {
+        lassign $slot channel nets
+        set spans [lsort -real -index 0 [lmap net $nets {set ::span($channel,$net)}]]
+        foreach a [lrange $spans 0 end-1] b [lrange $spans 1 end] {
+            if {[lindex $b 0] - [lindex $a 1] < 0.5} { error "nets $nets share a slot in channel $channel and overlap" }
+        }
+    }
     foreach shield $::shields {
         lassign $shield channel net y i
         set xs [lmap spine $::spines {if {[lindex $spine 1] ne $net} continue; lindex $spine 0}]
@@ -347,9 +358,10 @@ proc finish {} {
         foreach step {-1 1} {
             set k [expr {$i + $step}]
             while {[lindex $::order($channel) $k] eq "-"} { incr k $step }
-            set neighbour [lindex $::order($channel) $k]
-            if {[info exists ::span($channel,$neighbour)]} {
-                set right [expr {max($right, [lindex $::span($channel,$neighbour) 1] + 0.5)}]
+            foreach neighbour [split [lindex $::order($channel) $k] |] {
+                if {[info exists ::span($channel,$neighbour)]} {
+                    set right [expr {max($right, [lindex $::span($channel,$neighbour) 1] + 0.5)}]
+                }
             }
         }
         rect m4 [expr {[lindex [lsort -real $xs] 0] - 0.2}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
@@ -397,7 +409,7 @@ proc apart {where verticals distance} {
 row r1 5.0 c1
 channel c1 26.5 {vss nbias e2 bdrv bgate pb nbr vdd vcg stb nk}
 row r2 34.5 c2
-channel c2 75.2 {vss c1 c2 vss - b1 - b2 - vss - outp - outn - vss vdd e2 nq nf nr0 r0a r0b ncr vset va vcas ng pg vbrep vrg nbr nbias bdrv nz - ref ref_b smp smp_b eq eq_b}
+channel c2 75.2 {vss c1 c2 vss - b1 - b2 - vss - outp|rl1 - outn|rl2 - vss vdd e2 nq nf nr0 r0a r0b ncr vset va vcas ng pg vbrep vrg nbr nbias bdrv nz - ref ref_b smp smp_b eq eq_b}
 row r3 101.0 c3 c2
 channel c3 113.4 {vss - outp - outn - vss - x2a y2a y2b x2b - vss - b1 - b2 - vss inp inn vss - cmfb pgate vset vbrep - - - - - vdd pb ng pg cs1 vcas va vrg nz vcg ibias bdrv}
 
@@ -454,6 +466,8 @@ mos r3 MPG pmos_w18_l2_ng2 45.08 pg pg vdd
 # first stage: the input pair ABBA in its own well on cs1, the loads and R_B common-centroid
 # The load segments carry b1 and b2 at their top ends, beside each other and each with vss outside, and
 # their other ends and R_B's middle are joined below the row, so no long riser of theirs runs between them.
+# The midpoints rise to the base clamps on the outer side of each, rl1 left of b1 and rl2 right of b2, and
+# share the output tracks' slots in c2, left of where the outputs begin.
 mos r3 MPT1 pmos_w60_l2_ng6 29.5 cs1 pg vdd
 mos r3 DM1 pmos_w10_l1_ng1 3.62 cs1 cs1 cs1
 mos r3 M1 pmos_w20_l1_ng2 6.3 b1 inp cs1
@@ -463,17 +477,17 @@ mos r3 M1 pmos_w20_l1_ng2 18.48 b1 inp cs1
 mos r3 DM2 pmos_w10_l1_ng1 22.54 cs1 cs1 cs1
 res r2 DR1 rppd_w1_l38p4 71.2 vss vss
 res r2 RB2 rppd_w1_l38p4 73.2 - vss
-res r2 RL1A rppd_w1_l38p4 75.2 - b1
+res r2 RL1A rppd_w1_l38p4 75.2 rl1 b1
 res r2 RL2A rppd_w1_l38p4 77.2 - b2
-res r2 RL2B rppd_w1_l38p4 79.2 - vss
+res r2 RL2B rppd_w1_l38p4 79.2 rl2 vss
 res r2 RL1B rppd_w1_l38p4 81.2 - vss
 res r2 RB1 rppd_w1_l38p4 83.2 - nf
 res r2 DR2 rppd_w1_l38p4 85.2 vss vss
 join_ends r2 {77.2 79.2} 0
 join_ends r2 {75.2 81.2} 1
 join_ends r2 {73.2 83.2} 2
-npn r2 QK1 58.7 b2 b1 b1
-npn r2 QK2 64.5 b1 b2 b2 flip
+npn r2 QK1 58.7 rl2 b1 b1
+npn r2 QK2 64.5 rl1 b2 b2 flip
 
 # second stage: Q1 and Q2 ABBA with a dummy beside each, the loads mirrored about their shared gate, the
 # cascodes and bleeds mirrored 1.4 um apart so that their thick-oxide areas keep the 0.86 um space (TGO.e)
@@ -504,7 +518,7 @@ mos r3 MEN nmos_w1_l0p6_ng1 222.93 outp eq outn centre bottom
 mos r3 MED4 nmos_w0p5_l0p6_ng1 225.61 outn eq_b outn flip bottom
 
 # cascode, set-point and replica bias
-mos r3 MPC pmos_w10_l2_ng2 63.26 vcas pb vdd
+mos r3 MPC pmos_w5_l2_ng2 63.26 vcas pg vdd
 mos r2 MCR nmos_w2_l0p6_ng1 196.86 vcas vcas ncr
 # the vcas filter at the right end of the row, past MSS, where vcas reaches it along its own track
 mos r2 MCV nmos_w10_l16_ng1 226.0 vss vcas vss

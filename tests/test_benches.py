@@ -293,6 +293,8 @@ def test_powerup_fails_when_lat_never_rises(tmp_path):
     (dict(vce1=1.3), "vce_max_v", 1.3),
     (dict(vcer=1.4), "vce_max_v", 1.4),
     (dict(vceo=-1.3), "vce_max_v", 1.3),
+    (dict(vcek2=1.2), "vce_max_v", 1.2),
+    (dict(vcek1=-1.3), "vce_max_v", 0.9),      # the clamp's forward junction is no stress
     (dict(), "vbe_reverse_max_v", -0.7),            # e2 - b2 = 0.4 - (1.2 - 0.1)
     (dict(vceb=1.0), "vbe_reverse_max_v", 0.2),     # b2 at 0.2 V under e2 at 0.4 V
     (dict(vceb=-1.0), "vbe_reverse_max_v", -0.8),   # b2 lifted: then b1 is the nearer, 0.8 V over e2
@@ -339,7 +341,8 @@ def test_pattern_voids_a_wrong_or_missing_decision(tmp_path, settings):
     (dict(vce2=1.45), 1.45),
     (dict(vcer=1.4), 1.4),
     (dict(vceo=-1.3), 1.3),
-    (dict(vceb=1.2), 1.2),
+    (dict(vcek1=1.2), 1.2),
+    (dict(vcek2=1.25), 1.25),
 ])
 def test_pattern_reports_the_largest_npn_vce(tmp_path, nodes, expected):
     figures, output = run_bench(tmp_path, "pattern", cm_error="20m", **nodes)
@@ -586,13 +589,19 @@ def test_ramp_counts_wrong_decisions(tmp_path, offset, swap):
     assert figures["errors"] == wrong
 
 
-@pytest.mark.parametrize("vce", [dict(vce1=1.3), dict(vce2=1.3), dict(vceb=1.3), dict(vceb=-1.3), dict(vceo=1.3),
+@pytest.mark.parametrize("vce", [dict(vce1=1.3), dict(vce2=1.3), dict(vcek1=1.3), dict(vcek2=1.3), dict(vceo=1.3),
                                  dict(vceo=-1.3), dict(vcer=1.3)])
 def test_ramp_reports_the_largest_vce(tmp_path, vce):
     """The others stay at 0.9 V and below."""
     figures, output = run_ramp(tmp_path, **vce)
     assert not errors(output)
     assert figures["vce_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_ramp_takes_a_base_clamp_on_its_forward_junction_as_no_stress(tmp_path):
+    figures, output = run_ramp(tmp_path, vcek1=-1.3)
+    assert not errors(output)
+    assert figures["vce_max_v"] == pytest.approx(0.9, abs=1e-3)
 
 
 @pytest.mark.parametrize("tail_vds", [0.15, 0.45])

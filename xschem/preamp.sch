@@ -176,13 +176,13 @@ C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=RL2B w=1u l=38.4u model=rppd body=vss 
 C {devices/lab_pin.sym} 4200 770 0 0 {name=l95 lab=rl2}
 C {devices/lab_pin.sym} 4200 830 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 4900 800 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4920 770 0 1 {name=l97 lab=b2}
+C {devices/lab_pin.sym} 4920 770 0 1 {name=l97 lab=rl2}
 C {devices/lab_pin.sym} 4880 800 0 0 {name=l98 lab=b1}
 C {devices/lab_pin.sym} 4920 830 0 1 {name=l99 lab=b1}
 C {devices/lab_pin.sym} 4920 800 0 1 {name=l100 lab=vss}
-T {base clamp on the base-collector junction, emitter on base, so no npn sees reverse Vbe} 4980 840 0 0 0.2 0.2 {}
+T {base clamp on the base-collector junction into the other load's midpoint: a full-scale input lifts the high base 0.1 V, not 0.35 V, so e2 hardly moves; no npn sees reverse Vbe} 4980 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5600 800 0 0 {name=QK2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5620 770 0 1 {name=l101 lab=b1}
+C {devices/lab_pin.sym} 5620 770 0 1 {name=l101 lab=rl1}
 C {devices/lab_pin.sym} 5580 800 0 0 {name=l102 lab=b2}
 C {devices/lab_pin.sym} 5620 830 0 1 {name=l103 lab=b2}
 C {devices/lab_pin.sym} 5620 800 0 1 {name=l104 lab=vss}
@@ -289,11 +289,12 @@ C {devices/lab_pin.sym} 6280 1600 0 0 {name=l174 lab=eq_b}
 C {devices/lab_pin.sym} 6320 1630 0 1 {name=l175 lab=outn}
 C {devices/lab_pin.sym} 6320 1600 0 1 {name=l176 lab=vss}
 T {cascode, set-point and replica bias} 0 1880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MPC l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MPC l=2u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=0.95p ps=11.36u pd=5.76u}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l177 lab=vcas}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l178 lab=pb}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l178 lab=pg}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l180 lab=vdd}
+T {copies Vbe / R_B, about 10 uA at tt, so the collectors do not follow ibias} 80 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 2000 0 0 {name=MCR l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 720 1970 0 1 {name=l181 lab=vcas}
 C {devices/lab_pin.sym} 680 2000 0 0 {name=l182 lab=vcas}
@@ -309,7 +310,7 @@ T {0.7 pF: the mirrors' start-up dip on pb lifted vcas to 3.5 V and the npn Vce 
 C {sg13g2_pr/rppd.sym} 2100 2000 0 0 {name=RCR w=0.5u l=213.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 1970 0 0 {name=l189 lab=ncr}
 C {devices/lab_pin.sym} 2100 2030 0 0 {name=l190 lab=vss}
-T {110 kohm: collectors 1.1 V up, tracks V0 over rppd spread} 2180 2040 0 0 0.2 0.2 {}
+T {110 kohm puts the collectors near 1.5 Vbe, a ratio to R_B, so rppd spread cancels} 2180 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2000 0 0 {name=MVS l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {devices/lab_pin.sym} 2820 2030 0 1 {name=l191 lab=va}
 C {devices/lab_pin.sym} 2780 2000 0 0 {name=l192 lab=va}

@@ -15,7 +15,7 @@
 + clk_to_out=2.5n rise_time=0.2n rise_time_n=0.2n fall_time=0.2n fall_time_n=0.2n
 + eq_lead=0 lat_gap=0.5n eq_gap=0.4n lat_stuck=0 supply_current=0
 + cm_error=0 spike=0 spike_at=5n spike_cycle=0 spike_start=0
-+ tail_vds=0.4 vce1=0.9 vce2=0.8 vceb=0.1 vceo=0.1 vcer=0.8 pre_coupling=0
++ tail_vds=0.4 vce1=0.9 vce2=0.8 vceb=0.1 vcek1=-0.5 vcek2=-0.5 vceo=0.1 vcer=0.8 pre_coupling=0
 
 rbias ibias vss 50k
 iload vdd vss {supply_current}
@@ -50,9 +50,10 @@ veq eq vss pulse({vdd} 0 {tfirst - tclk + (eq_lead > 0.5 ? -0.1n : 0.9n - lat_ga
 vsmp smp vss pulse(0 {vdd} {tfirst - tclk + 0.6n} 0.05n 0.05n {19.8n + eq_gap} {tclk})
 vlat lat vss pulse(0 {lat_stuck > 0.5 ? 0 : vdd} {tfirst - tclk + 0.9n} 0.05n 0.05n {19.15n - 0.05n} {tclk})
 
-* preamp nodes that the ramp and power-up benches probe: five npn Vce, the tail at tail_vds, the mirror
+* preamp nodes that the ramp and power-up benches probe: six npn Vce, the tail at tail_vds, the mirror
 * gate at 0.65 V
-xpreamp vss preamp_nodes tail_vds={tail_vds} vce1={vce1} vce2={vce2} vceb={vceb} vcer={vcer}
+xpreamp vss preamp_nodes tail_vds={tail_vds} vce1={vce1} vce2={vce2} vceb={vceb} vcek1={vcek1} vcek2={vcek2}
++ vcer={vcer}
 
 * preamp outputs and strongArm nodes, for the power-up bench
 vvset vset vss {vdd - 0.95}
@@ -71,12 +72,14 @@ bpre_n pre_n vss v = v(vset, vss) + {cm_error} + v(spiked, vss) - {vceo / 2} - {
 .model standin_dac_n dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise={rise_time_n} t_fall={fall_time_n})
 .ends sorrel_trip
 
-.subckt preamp_nodes vss tail_vds=0.4 vce1=0.9 vce2=0.8 vceb=0.1 vcer=0.8
+.subckt preamp_nodes vss tail_vds=0.4 vce1=0.9 vce2=0.8 vceb=0.1 vcek1=-0.5 vcek2=-0.5 vcer=0.8
 ve2 e2 vss {tail_vds}
 vc1 c1 vss {tail_vds + vce1}
 vc2 c2 vss {tail_vds + vce2}
 vb1 b1 vss 1.2
 vb2 b2 vss {1.2 - vceb}
+vrl2 rl2 vss {1.2 + vcek1}
+vrl1 rl1 vss {1.2 - vceb + vcek2}
 vnq nq vss {vcer}
 vnbias nbias vss 0.65
 vvcas vcas vss 1.6
