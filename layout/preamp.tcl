@@ -250,6 +250,13 @@ proc join_ends {row xs level} {
     rect m1 [expr {[lindex $xs 0] + 0.02}] [expr {$top - 0.3}] [expr {[lindex $xs end] + 0.98}] $top
 }
 
+# top ends of adjacent segments of length l at xs joined on metal1, as in a chain
+proc join_tops {row xs l} {
+    set y [expr {$::base($row) + 1.0 + $l}]
+    set xs [lsort -real $xs]
+    rect m1 [expr {[lindex $xs 0] + 0.02}] [expr {$y + 0.13}] [expr {[lindex $xs end] + 0.98}] [expr {$y + 0.43}]
+}
+
 # npn13G2 from the kit's library, centred at x and just under the channel, so that its risers are short;
 # the base rises left of the emitter and the collector right, or the other way round when flipped
 proc npn {row name x collector base emitter {shape plain}} {
@@ -463,11 +470,11 @@ npn r2 QR 165.3 nq nq vss
 mos r2 MF nmos_w10_l1_ng2 192.3 pg ng nf
 mos r3 MPG pmos_w18_l2_ng2 45.08 pg pg vdd
 
-# first stage: the input pair ABBA in its own well on cs1, the loads and R_B common-centroid
-# The load segments carry b1 and b2 at their top ends, beside each other and each with vss outside, and
-# their other ends and R_B's middle are joined below the row, so no long riser of theirs runs between them.
-# The midpoints rise to the base clamps on the outer side of each, rl1 left of b1 and rl2 right of b2, and
-# share the output tracks' slots in c2, left of where the outputs begin.
+# first stage: the input pair ABBA in its own well on cs1, the loads mirrored about x 81.2 between R_B's
+# halves
+# Each load is three units in series, b at the top of the inner one; its taps rise on the outer side of b1 and
+# of b2, the lower joins are made below the row and the upper ones across adjacent heads, so no long riser
+# runs between b1 and b2. The taps share the output tracks' slots in c2, left of where the outputs begin.
 mos r3 MPT1 pmos_w60_l2_ng6 29.5 cs1 pg vdd
 mos r3 DM1 pmos_w10_l1_ng1 3.62 cs1 cs1 cs1
 mos r3 M1 pmos_w20_l1_ng2 6.3 b1 inp cs1
@@ -477,15 +484,19 @@ mos r3 M1 pmos_w20_l1_ng2 18.48 b1 inp cs1
 mos r3 DM2 pmos_w10_l1_ng1 22.54 cs1 cs1 cs1
 res r2 DR1 rppd_w1_l38p4 71.2 vss vss
 res r2 RB2 rppd_w1_l38p4 73.2 - vss
-res r2 RL1A rppd_w1_l38p4 75.2 rl1 b1
-res r2 RL2A rppd_w1_l38p4 77.2 - b2
-res r2 RL2B rppd_w1_l38p4 79.2 rl2 vss
-res r2 RL1B rppd_w1_l38p4 81.2 - vss
-res r2 RB1 rppd_w1_l38p4 83.2 - nf
-res r2 DR2 rppd_w1_l38p4 85.2 vss vss
+res r2 RL1C rppd_w1_l25p6 75.2 vss -
+res r2 RL1B rppd_w1_l25p6 77.2 - -
+res r2 RL1A rppd_w1_l25p6 79.2 rl1 b1
+res r2 RL2A rppd_w1_l25p6 81.2 - b2
+res r2 RL2B rppd_w1_l25p6 83.2 rl2 -
+res r2 RL2C rppd_w1_l25p6 85.2 vss -
+res r2 RB1 rppd_w1_l38p4 87.2 - nf
+res r2 DR2 rppd_w1_l38p4 89.2 vss vss
 join_ends r2 {77.2 79.2} 0
-join_ends r2 {75.2 81.2} 1
-join_ends r2 {73.2 83.2} 2
+join_ends r2 {81.2 83.2} 0
+join_ends r2 {73.2 87.2} 2
+join_tops r2 {75.2 77.2} 25.6
+join_tops r2 {83.2 85.2} 25.6
 npn r2 QK1 58.7 rl2 b1 b1
 npn r2 QK2 64.5 rl1 b2 b2 flip
 
@@ -518,7 +529,7 @@ mos r3 MEN nmos_w1_l0p6_ng1 222.93 outp eq outn centre bottom
 mos r3 MED4 nmos_w0p5_l0p6_ng1 225.61 outn eq_b outn flip bottom
 
 # cascode, set-point and replica bias
-mos r3 MPC pmos_w5_l2_ng2 63.26 vcas pg vdd
+mos r3 MPC pmos_w6_l2_ng2 63.26 vcas pg vdd
 mos r2 MCR nmos_w2_l0p6_ng1 196.86 vcas vcas ncr
 # the vcas filter at the right end of the row, past MSS, where vcas reaches it along its own track
 mos r2 MCV nmos_w10_l16_ng1 226.0 vss vcas vss

@@ -134,7 +134,7 @@ T {follower copies Vbe onto R_B} 2180 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RB1 w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 370 0 0 {name=l69 lab=nf}
 C {devices/lab_pin.sym} 2800 430 0 0 {name=l70 lab=rb1}
-T {R_B = R_L, two 10 kohm units, so V0 follows Vbe and not ibias} 2880 440 0 0 0.2 0.2 {}
+T {R_B = R_L, two 10 kohm units against R_L's three (their extra heads add under 0.4 %), so V0 follows Vbe and not ibias} 2880 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3500 400 0 0 {name=RB2 w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3500 370 0 0 {name=l71 lab=rb1}
 C {devices/lab_pin.sym} 3500 430 0 0 {name=l72 lab=vss}
@@ -162,353 +162,359 @@ C {devices/lab_pin.sym} 1420 830 0 1 {name=l85 lab=b2}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l86 lab=inn}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l87 lab=cs1}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l88 lab=cs1}
-C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RL1A w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RL1A w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 770 0 0 {name=l89 lab=b1}
 C {devices/lab_pin.sym} 2100 830 0 0 {name=l90 lab=rl1}
-T {R_L 20 kohm, bases at 1.67 Vbe} 2180 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RL1B w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_L 20 kohm in three units, bases at 1.67 Vbe; the tap rl1 a third down feeds the other side's clamp} 2180 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RL1B w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 770 0 0 {name=l91 lab=rl1}
-C {devices/lab_pin.sym} 2800 830 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/rppd.sym} 3500 800 0 0 {name=RL2A w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3500 770 0 0 {name=l93 lab=b2}
-C {devices/lab_pin.sym} 3500 830 0 0 {name=l94 lab=rl2}
-C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=RL2B w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 4200 770 0 0 {name=l95 lab=rl2}
-C {devices/lab_pin.sym} 4200 830 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4900 800 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4920 770 0 1 {name=l97 lab=rl2}
-C {devices/lab_pin.sym} 4880 800 0 0 {name=l98 lab=b1}
-C {devices/lab_pin.sym} 4920 830 0 1 {name=l99 lab=b1}
-C {devices/lab_pin.sym} 4920 800 0 1 {name=l100 lab=vss}
-T {base clamp on the base-collector junction into the other load's midpoint: a full-scale input lifts the high base 0.1 V, not 0.35 V, so e2 hardly moves; no npn sees reverse Vbe} 4980 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 5600 800 0 0 {name=QK2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5620 770 0 1 {name=l101 lab=rl1}
-C {devices/lab_pin.sym} 5580 800 0 0 {name=l102 lab=b2}
-C {devices/lab_pin.sym} 5620 830 0 1 {name=l103 lab=b2}
-C {devices/lab_pin.sym} 5620 800 0 1 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 2800 830 0 0 {name=l92 lab=rl1x}
+C {sg13g2_pr/rppd.sym} 3500 800 0 0 {name=RL1C w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3500 770 0 0 {name=l93 lab=rl1x}
+C {devices/lab_pin.sym} 3500 830 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=RL2A w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4200 770 0 0 {name=l95 lab=b2}
+C {devices/lab_pin.sym} 4200 830 0 0 {name=l96 lab=rl2}
+C {sg13g2_pr/rppd.sym} 4900 800 0 0 {name=RL2B w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4900 770 0 0 {name=l97 lab=rl2}
+C {devices/lab_pin.sym} 4900 830 0 0 {name=l98 lab=rl2x}
+C {sg13g2_pr/rppd.sym} 5600 800 0 0 {name=RL2C w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 5600 770 0 0 {name=l99 lab=rl2x}
+C {devices/lab_pin.sym} 5600 830 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 6300 800 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 6320 770 0 1 {name=l101 lab=rl2}
+C {devices/lab_pin.sym} 6280 800 0 0 {name=l102 lab=b1}
+C {devices/lab_pin.sym} 6320 830 0 1 {name=l103 lab=b1}
+C {devices/lab_pin.sym} 6320 800 0 1 {name=l104 lab=vss}
+T {base clamp on the base-collector junction into the other load's tap: a full-scale input lifts the high base 0.16 V, not 0.35 V, so e2 moves half as far; at rest it sees a third of a base, 0.3 V, and carries no current that matters; no npn sees reverse Vbe} 6380 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 7000 800 0 0 {name=QK2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 7020 770 0 1 {name=l105 lab=rl1}
+C {devices/lab_pin.sym} 6980 800 0 0 {name=l106 lab=b2}
+C {devices/lab_pin.sym} 7020 830 0 1 {name=l107 lab=b2}
+C {devices/lab_pin.sym} 7020 800 0 1 {name=l108 lab=vss}
 T {second stage} 0 1080 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=ML1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l105 lab=outp}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l106 lab=pgate}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l109 lab=outp}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l110 lab=pgate}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l112 lab=vdd}
 T {50 uA load, W/L 20 for gm, so the CM error stays small} 80 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1200 0 0 {name=ML2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {devices/lab_pin.sym} 720 1230 0 1 {name=l109 lab=outn}
-C {devices/lab_pin.sym} 680 1200 0 0 {name=l110 lab=pgate}
-C {devices/lab_pin.sym} 720 1170 0 1 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 720 1200 0 1 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 720 1230 0 1 {name=l113 lab=outn}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l114 lab=pgate}
+C {devices/lab_pin.sym} 720 1170 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 720 1200 0 1 {name=l116 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MC1 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
-C {devices/lab_pin.sym} 1420 1170 0 1 {name=l113 lab=outp}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l114 lab=vcas}
-C {devices/lab_pin.sym} 1420 1230 0 1 {name=l115 lab=c1}
-C {devices/lab_pin.sym} 1420 1200 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 1420 1170 0 1 {name=l117 lab=outp}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l118 lab=vcas}
+C {devices/lab_pin.sym} 1420 1230 0 1 {name=l119 lab=c1}
+C {devices/lab_pin.sym} 1420 1200 0 1 {name=l120 lab=vss}
 T {cascode holds npn Vce near 0.8 V; L 0.6 um, rated gate} 1480 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MC2 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
-C {devices/lab_pin.sym} 2120 1170 0 1 {name=l117 lab=outn}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=l118 lab=vcas}
-C {devices/lab_pin.sym} 2120 1230 0 1 {name=l119 lab=c2}
-C {devices/lab_pin.sym} 2120 1200 0 1 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 2120 1170 0 1 {name=l121 lab=outn}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l122 lab=vcas}
+C {devices/lab_pin.sym} 2120 1230 0 1 {name=l123 lab=c2}
+C {devices/lab_pin.sym} 2120 1200 0 1 {name=l124 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2800 1200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2820 1170 0 1 {name=l121 lab=c1}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l122 lab=b1}
-C {devices/lab_pin.sym} 2820 1230 0 1 {name=l123 lab=e2}
-C {devices/lab_pin.sym} 2820 1200 0 1 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 2820 1170 0 1 {name=l125 lab=c1}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l126 lab=b1}
+C {devices/lab_pin.sym} 2820 1230 0 1 {name=l127 lab=e2}
+C {devices/lab_pin.sym} 2820 1200 0 1 {name=l128 lab=vss}
 T {Nx=2 at 50 uA, density of QR} 2880 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3500 1200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 3520 1170 0 1 {name=l125 lab=c2}
-C {devices/lab_pin.sym} 3480 1200 0 0 {name=l126 lab=b2}
-C {devices/lab_pin.sym} 3520 1230 0 1 {name=l127 lab=e2}
-C {devices/lab_pin.sym} 3520 1200 0 1 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 3520 1170 0 1 {name=l129 lab=c2}
+C {devices/lab_pin.sym} 3480 1200 0 0 {name=l130 lab=b2}
+C {devices/lab_pin.sym} 3520 1230 0 1 {name=l131 lab=e2}
+C {devices/lab_pin.sym} 3520 1200 0 1 {name=l132 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1200 0 0 {name=MK1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 4220 1170 0 1 {name=l129 lab=c1}
-C {devices/lab_pin.sym} 4180 1200 0 0 {name=l130 lab=nbias}
-C {devices/lab_pin.sym} 4220 1230 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 4220 1200 0 1 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 4220 1170 0 1 {name=l133 lab=c1}
+C {devices/lab_pin.sym} 4180 1200 0 0 {name=l134 lab=nbias}
+C {devices/lab_pin.sym} 4220 1230 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 4220 1200 0 1 {name=l136 lab=vss}
 T {2 uA bleed keeps a cut-off side's cascode conducting, so its collector stays held} 4280 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4900 1200 0 0 {name=MK2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 4920 1170 0 1 {name=l133 lab=c2}
-C {devices/lab_pin.sym} 4880 1200 0 0 {name=l134 lab=nbias}
-C {devices/lab_pin.sym} 4920 1230 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 4920 1200 0 1 {name=l136 lab=vss}
+C {devices/lab_pin.sym} 4920 1170 0 1 {name=l137 lab=c2}
+C {devices/lab_pin.sym} 4880 1200 0 0 {name=l138 lab=nbias}
+C {devices/lab_pin.sym} 4920 1230 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 4920 1200 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 1200 0 0 {name=MT l=1u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=82p ad=76p ps=448.2u pd=407.6u}
-C {devices/lab_pin.sym} 5620 1170 0 1 {name=l137 lab=e2}
-C {devices/lab_pin.sym} 5580 1200 0 0 {name=l138 lab=nbias}
-C {devices/lab_pin.sym} 5620 1230 0 1 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 5620 1200 0 1 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 5620 1170 0 1 {name=l141 lab=e2}
+C {devices/lab_pin.sym} 5580 1200 0 0 {name=l142 lab=nbias}
+C {devices/lab_pin.sym} 5620 1230 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 5620 1200 0 1 {name=l144 lab=vss}
 T {tail I2 = 100 uA; W/L 400: its gds is within twice its value at 1 V above 0.19 to 0.27 V over corners, with e2 at 0.31 V or more} 5680 1240 0 0 0.2 0.2 {}
 T {output clamp and equalizer} 0 1480 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 1600 0 0 {name=QO1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l141 lab=outn}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l142 lab=outp}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l143 lab=outp}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l145 lab=outn}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l146 lab=outp}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l147 lab=outp}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l148 lab=vss}
 T {railed swing clamp, base-collector diodes as at the bases, off below 0.3 V} 80 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 1600 0 0 {name=QO2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 720 1570 0 1 {name=l145 lab=outp}
-C {devices/lab_pin.sym} 680 1600 0 0 {name=l146 lab=outn}
-C {devices/lab_pin.sym} 720 1630 0 1 {name=l147 lab=outn}
-C {devices/lab_pin.sym} 720 1600 0 1 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 720 1570 0 1 {name=l149 lab=outp}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l150 lab=outn}
+C {devices/lab_pin.sym} 720 1630 0 1 {name=l151 lab=outn}
+C {devices/lab_pin.sym} 720 1600 0 1 {name=l152 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=COP model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1570 0 0 {name=l149 lab=outp}
-C {devices/lab_pin.sym} 1400 1630 0 0 {name=l150 lab=vdd}
+C {devices/lab_pin.sym} 1400 1570 0 0 {name=l153 lab=outp}
+C {devices/lab_pin.sym} 1400 1630 0 0 {name=l154 lab=vdd}
 T {100 fF a side takes the strongarm's kickback} 1480 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1600 0 0 {name=CON model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1570 0 0 {name=l151 lab=outn}
-C {devices/lab_pin.sym} 2100 1630 0 0 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 2100 1570 0 0 {name=l155 lab=outn}
+C {devices/lab_pin.sym} 2100 1630 0 0 {name=l156 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1600 0 0 {name=MEN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 2820 1570 0 1 {name=l153 lab=outp}
-C {devices/lab_pin.sym} 2780 1600 0 0 {name=l154 lab=eq}
-C {devices/lab_pin.sym} 2820 1630 0 1 {name=l155 lab=outn}
-C {devices/lab_pin.sym} 2820 1600 0 1 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 2820 1570 0 1 {name=l157 lab=outp}
+C {devices/lab_pin.sym} 2780 1600 0 0 {name=l158 lab=eq}
+C {devices/lab_pin.sym} 2820 1630 0 1 {name=l159 lab=outn}
+C {devices/lab_pin.sym} 2820 1600 0 1 {name=l160 lab=vss}
 T {equalizer, pmos carries it at the 2.3 V output level; switches at 0.6 and 0.5 um, rated gates} 2880 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1600 0 0 {name=MEP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 3520 1630 0 1 {name=l157 lab=outn}
-C {devices/lab_pin.sym} 3480 1600 0 0 {name=l158 lab=eq_b}
-C {devices/lab_pin.sym} 3520 1570 0 1 {name=l159 lab=outp}
-C {devices/lab_pin.sym} 3520 1600 0 1 {name=l160 lab=vdd}
+C {devices/lab_pin.sym} 3520 1630 0 1 {name=l161 lab=outn}
+C {devices/lab_pin.sym} 3480 1600 0 0 {name=l162 lab=eq_b}
+C {devices/lab_pin.sym} 3520 1570 0 1 {name=l163 lab=outp}
+C {devices/lab_pin.sym} 3520 1600 0 1 {name=l164 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1600 0 0 {name=MED1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 4220 1630 0 1 {name=l161 lab=outp}
-C {devices/lab_pin.sym} 4180 1600 0 0 {name=l162 lab=eq}
-C {devices/lab_pin.sym} 4220 1570 0 1 {name=l163 lab=outp}
-C {devices/lab_pin.sym} 4220 1600 0 1 {name=l164 lab=vdd}
+C {devices/lab_pin.sym} 4220 1630 0 1 {name=l165 lab=outp}
+C {devices/lab_pin.sym} 4180 1600 0 0 {name=l166 lab=eq}
+C {devices/lab_pin.sym} 4220 1570 0 1 {name=l167 lab=outp}
+C {devices/lab_pin.sym} 4220 1600 0 1 {name=l168 lab=vdd}
 T {half-size dummies take back the channel charge that MEN and MEP release when eq opens} 4280 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4900 1600 0 0 {name=MED2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 4920 1630 0 1 {name=l165 lab=outn}
-C {devices/lab_pin.sym} 4880 1600 0 0 {name=l166 lab=eq}
-C {devices/lab_pin.sym} 4920 1570 0 1 {name=l167 lab=outn}
-C {devices/lab_pin.sym} 4920 1600 0 1 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 4920 1630 0 1 {name=l169 lab=outn}
+C {devices/lab_pin.sym} 4880 1600 0 0 {name=l170 lab=eq}
+C {devices/lab_pin.sym} 4920 1570 0 1 {name=l171 lab=outn}
+C {devices/lab_pin.sym} 4920 1600 0 1 {name=l172 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 1600 0 0 {name=MED3 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 5620 1570 0 1 {name=l169 lab=outp}
-C {devices/lab_pin.sym} 5580 1600 0 0 {name=l170 lab=eq_b}
-C {devices/lab_pin.sym} 5620 1630 0 1 {name=l171 lab=outp}
-C {devices/lab_pin.sym} 5620 1600 0 1 {name=l172 lab=vss}
+C {devices/lab_pin.sym} 5620 1570 0 1 {name=l173 lab=outp}
+C {devices/lab_pin.sym} 5580 1600 0 0 {name=l174 lab=eq_b}
+C {devices/lab_pin.sym} 5620 1630 0 1 {name=l175 lab=outp}
+C {devices/lab_pin.sym} 5620 1600 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6300 1600 0 0 {name=MED4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 6320 1570 0 1 {name=l173 lab=outn}
-C {devices/lab_pin.sym} 6280 1600 0 0 {name=l174 lab=eq_b}
-C {devices/lab_pin.sym} 6320 1630 0 1 {name=l175 lab=outn}
-C {devices/lab_pin.sym} 6320 1600 0 1 {name=l176 lab=vss}
+C {devices/lab_pin.sym} 6320 1570 0 1 {name=l177 lab=outn}
+C {devices/lab_pin.sym} 6280 1600 0 0 {name=l178 lab=eq_b}
+C {devices/lab_pin.sym} 6320 1630 0 1 {name=l179 lab=outn}
+C {devices/lab_pin.sym} 6320 1600 0 1 {name=l180 lab=vss}
 T {cascode, set-point and replica bias} 0 1880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MPC l=2u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l177 lab=vcas}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l178 lab=pg}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l179 lab=vdd}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l180 lab=vdd}
-T {copies Vbe / R_B, about 10 uA at tt, so the collectors do not follow ibias} 80 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MPC l=2u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l181 lab=vcas}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l182 lab=pg}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l184 lab=vdd}
+T {copies Vbe / R_B, about 12 uA at tt, so the collectors do not follow ibias; at 5 um the npn neared saturation at fast_hot and the trip point drifted} 80 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 2000 0 0 {name=MCR l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 720 1970 0 1 {name=l181 lab=vcas}
-C {devices/lab_pin.sym} 680 2000 0 0 {name=l182 lab=vcas}
-C {devices/lab_pin.sym} 720 2030 0 1 {name=l183 lab=ncr}
-C {devices/lab_pin.sym} 720 2000 0 1 {name=l184 lab=vss}
+C {devices/lab_pin.sym} 720 1970 0 1 {name=l185 lab=vcas}
+C {devices/lab_pin.sym} 680 2000 0 0 {name=l186 lab=vcas}
+C {devices/lab_pin.sym} 720 2030 0 1 {name=l187 lab=ncr}
+C {devices/lab_pin.sym} 720 2000 0 1 {name=l188 lab=vss}
 T {cascode replica, a fifth of the current at the same density} 780 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2000 0 0 {name=MCV l=16u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {devices/lab_pin.sym} 1420 1970 0 1 {name=l185 lab=vss}
-C {devices/lab_pin.sym} 1380 2000 0 0 {name=l186 lab=vcas}
-C {devices/lab_pin.sym} 1420 2030 0 1 {name=l187 lab=vss}
-C {devices/lab_pin.sym} 1420 2000 0 1 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 1420 1970 0 1 {name=l189 lab=vss}
+C {devices/lab_pin.sym} 1380 2000 0 0 {name=l190 lab=vcas}
+C {devices/lab_pin.sym} 1420 2030 0 1 {name=l191 lab=vss}
+C {devices/lab_pin.sym} 1420 2000 0 1 {name=l192 lab=vss}
 T {0.7 pF: the mirrors' start-up dip on pb lifted vcas to 3.5 V and the npn Vce to 1.6 V at fast_hot} 1480 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 2000 0 0 {name=RCR w=0.5u l=213.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2100 1970 0 0 {name=l189 lab=ncr}
-C {devices/lab_pin.sym} 2100 2030 0 0 {name=l190 lab=vss}
-T {110 kohm puts the collectors near 1.5 Vbe, a ratio to R_B, so rppd spread cancels} 2180 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 1970 0 0 {name=l193 lab=ncr}
+C {devices/lab_pin.sym} 2100 2030 0 0 {name=l194 lab=vss}
+T {110 kohm puts the collectors near 1.8 Vbe, a ratio to R_B, so rppd spread cancels} 2180 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2000 0 0 {name=MVS l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {devices/lab_pin.sym} 2820 2030 0 1 {name=l191 lab=va}
-C {devices/lab_pin.sym} 2780 2000 0 0 {name=l192 lab=va}
-C {devices/lab_pin.sym} 2820 1970 0 1 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 2820 2000 0 1 {name=l194 lab=vdd}
+C {devices/lab_pin.sym} 2820 2030 0 1 {name=l195 lab=va}
+C {devices/lab_pin.sym} 2780 2000 0 0 {name=l196 lab=va}
+C {devices/lab_pin.sym} 2820 1970 0 1 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 2820 2000 0 1 {name=l198 lab=vdd}
 T {pmos diode, vset tracks the loads' Vsg} 2880 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3500 2000 0 0 {name=RS1 w=0.5u l=108.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3500 1970 0 0 {name=l195 lab=vdd}
-C {devices/lab_pin.sym} 3500 2030 0 0 {name=l196 lab=vset}
+C {devices/lab_pin.sym} 3500 1970 0 0 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} 3500 2030 0 0 {name=l200 lab=vset}
 T {56k over 24k, vset = vdd - 0.7 Vsg, 20 kohm so C2 hardly drags it} 3580 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 2000 0 0 {name=RS2 w=0.5u l=46.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 4200 1970 0 0 {name=l197 lab=vset}
-C {devices/lab_pin.sym} 4200 2030 0 0 {name=l198 lab=va}
+C {devices/lab_pin.sym} 4200 1970 0 0 {name=l201 lab=vset}
+C {devices/lab_pin.sym} 4200 2030 0 0 {name=l202 lab=va}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4900 2000 0 0 {name=MSS l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.8p ad=22.8p ps=145.2u pd=124.6u}
-C {devices/lab_pin.sym} 4920 1970 0 1 {name=l199 lab=va}
-C {devices/lab_pin.sym} 4880 2000 0 0 {name=l200 lab=nbias}
-C {devices/lab_pin.sym} 4920 2030 0 1 {name=l201 lab=vss}
-C {devices/lab_pin.sym} 4920 2000 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 4920 1970 0 1 {name=l203 lab=va}
+C {devices/lab_pin.sym} 4880 2000 0 0 {name=l204 lab=nbias}
+C {devices/lab_pin.sym} 4920 2030 0 1 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 4920 2000 0 1 {name=l206 lab=vss}
 T {30 uA, 17 of them in the divider} 4980 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5600 2000 0 0 {name=CVS model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 5600 1970 0 0 {name=l203 lab=vset}
-C {devices/lab_pin.sym} 5600 2030 0 0 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} 5600 1970 0 0 {name=l207 lab=vset}
+C {devices/lab_pin.sym} 5600 2030 0 0 {name=l208 lab=vdd}
 T {2 pF against the 0.6 pF of C2, and rides on vdd} 5680 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6300 2000 0 0 {name=MLR l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.48p ad=6.08p ps=50.12u pd=33.52u}
-C {devices/lab_pin.sym} 6320 2030 0 1 {name=l205 lab=vbrep}
-C {devices/lab_pin.sym} 6280 2000 0 0 {name=l206 lab=vbrep}
-C {devices/lab_pin.sym} 6320 1970 0 1 {name=l207 lab=vdd}
-C {devices/lab_pin.sym} 6320 2000 0 1 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 6320 2030 0 1 {name=l209 lab=vbrep}
+C {devices/lab_pin.sym} 6280 2000 0 0 {name=l210 lab=vbrep}
+C {devices/lab_pin.sym} 6320 1970 0 1 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 6320 2000 0 1 {name=l212 lab=vdd}
 T {load replica at 4/5, 40 uA, so C2 hardly drags vbrep} 6380 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7000 2000 0 0 {name=MBR l=1u w=166.4u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=34.74p ad=31.62p ps=193.9u pd=172.5u}
-C {devices/lab_pin.sym} 7020 1970 0 1 {name=l209 lab=nbr}
-C {devices/lab_pin.sym} 6980 2000 0 0 {name=l210 lab=nbias}
-C {devices/lab_pin.sym} 7020 2030 0 1 {name=l211 lab=vss}
-C {devices/lab_pin.sym} 7020 2000 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 7020 1970 0 1 {name=l213 lab=nbr}
+C {devices/lab_pin.sym} 6980 2000 0 0 {name=l214 lab=nbias}
+C {devices/lab_pin.sym} 7020 2030 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 7020 2000 0 1 {name=l216 lab=vss}
 T {0.4 of the tail and the two bleeds, as the loads carry} 7080 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 7700 2000 0 0 {name=CBR model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 7700 1970 0 0 {name=l213 lab=vbrep}
-C {devices/lab_pin.sym} 7700 2030 0 0 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 7700 1970 0 0 {name=l217 lab=vbrep}
+C {devices/lab_pin.sym} 7700 2030 0 0 {name=l218 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8400 2000 0 0 {name=MBC l=1u w=6.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.176p ad=1.216p ps=14.16u pd=7.16u}
-C {devices/lab_pin.sym} 8420 1970 0 1 {name=l215 lab=vbrep}
-C {devices/lab_pin.sym} 8380 2000 0 0 {name=l216 lab=vrg}
-C {devices/lab_pin.sym} 8420 2030 0 1 {name=l217 lab=nbr}
-C {devices/lab_pin.sym} 8420 2000 0 1 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 8420 1970 0 1 {name=l219 lab=vbrep}
+C {devices/lab_pin.sym} 8380 2000 0 0 {name=l220 lab=vrg}
+C {devices/lab_pin.sym} 8420 2030 0 1 {name=l221 lab=nbr}
+C {devices/lab_pin.sym} 8420 2000 0 1 {name=l222 lab=vss}
 T {cascode puts MBR at the tail's Vds, so both see the same channel-length modulation} 8480 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9100 2000 0 0 {name=MPR l=2u w=12.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.25p ad=2.375p ps=26.36u pd=13.26u}
-C {devices/lab_pin.sym} 9120 2030 0 1 {name=l219 lab=vrg}
-C {devices/lab_pin.sym} 9080 2000 0 0 {name=l220 lab=pb}
-C {devices/lab_pin.sym} 9120 1970 0 1 {name=l221 lab=vdd}
-C {devices/lab_pin.sym} 9120 2000 0 1 {name=l222 lab=vdd}
+C {devices/lab_pin.sym} 9120 2030 0 1 {name=l223 lab=vrg}
+C {devices/lab_pin.sym} 9080 2000 0 0 {name=l224 lab=pb}
+C {devices/lab_pin.sym} 9120 1970 0 1 {name=l225 lab=vdd}
+C {devices/lab_pin.sym} 9120 2000 0 1 {name=l226 lab=vdd}
 T {12.5 uA like I0, matches MBC, gate a Vgs above V0} 9180 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 9800 2000 0 0 {name=MRG l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 9820 1970 0 1 {name=l223 lab=vrg}
-C {devices/lab_pin.sym} 9780 2000 0 0 {name=l224 lab=vrg}
-C {devices/lab_pin.sym} 9820 2030 0 1 {name=l225 lab=nr0}
-C {devices/lab_pin.sym} 9820 2000 0 1 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 9820 1970 0 1 {name=l227 lab=vrg}
+C {devices/lab_pin.sym} 9780 2000 0 0 {name=l228 lab=vrg}
+C {devices/lab_pin.sym} 9820 2030 0 1 {name=l229 lab=nr0}
+C {devices/lab_pin.sym} 9820 2000 0 1 {name=l230 lab=vss}
 C {sg13g2_pr/rppd.sym} 10500 2000 0 0 {name=R0A w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 10500 1970 0 0 {name=l227 lab=nr0}
-C {devices/lab_pin.sym} 10500 2030 0 0 {name=l228 lab=r0a}
+C {devices/lab_pin.sym} 10500 1970 0 0 {name=l231 lab=nr0}
+C {devices/lab_pin.sym} 10500 2030 0 0 {name=l232 lab=r0a}
 T {copy of R_B, drops V0 like the tail's Vds} 10580 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 11200 2000 0 0 {name=R0B w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 11200 1970 0 0 {name=l229 lab=r0a}
-C {devices/lab_pin.sym} 11200 2030 0 0 {name=l230 lab=r0b}
+C {devices/lab_pin.sym} 11200 1970 0 0 {name=l233 lab=r0a}
+C {devices/lab_pin.sym} 11200 2030 0 0 {name=l234 lab=r0b}
 C {sg13g2_pr/rppd.sym} 11900 2000 0 0 {name=R0C w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 11900 1970 0 0 {name=l231 lab=r0b}
-C {devices/lab_pin.sym} 11900 2030 0 0 {name=l232 lab=vss}
+C {devices/lab_pin.sym} 11900 1970 0 0 {name=l235 lab=r0b}
+C {devices/lab_pin.sym} 11900 2030 0 0 {name=l236 lab=vss}
 T {dynamic switched-capacitor CMFB} 0 2280 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C1A model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l233 lab=outp}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l234 lab=cmfb}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l237 lab=outp}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l238 lab=cmfb}
 T {C1 sense, 100 fF each} 80 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 2400 0 0 {name=C1B model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 2370 0 0 {name=l235 lab=outn}
-C {devices/lab_pin.sym} 700 2430 0 0 {name=l236 lab=cmfb}
+C {devices/lab_pin.sym} 700 2370 0 0 {name=l239 lab=outn}
+C {devices/lab_pin.sym} 700 2430 0 0 {name=l240 lab=cmfb}
 C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=C2A model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2370 0 0 {name=l237 lab=x2a}
-C {devices/lab_pin.sym} 1400 2430 0 0 {name=l238 lab=y2a}
+C {devices/lab_pin.sym} 1400 2370 0 0 {name=l241 lab=x2a}
+C {devices/lab_pin.sym} 1400 2430 0 0 {name=l242 lab=y2a}
 T {C2 = 3 C1, since 0.8 pF of load gates on cmfb slows the charge sharing} 1480 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=C2B model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 2370 0 0 {name=l239 lab=x2b}
-C {devices/lab_pin.sym} 2100 2430 0 0 {name=l240 lab=y2b}
+C {devices/lab_pin.sym} 2100 2370 0 0 {name=l243 lab=x2b}
+C {devices/lab_pin.sym} 2100 2430 0 0 {name=l244 lab=y2b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2400 0 0 {name=MCX1 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2820 2430 0 1 {name=l241 lab=x2a}
-C {devices/lab_pin.sym} 2780 2400 0 0 {name=l242 lab=vss}
-C {devices/lab_pin.sym} 2820 2370 0 1 {name=l243 lab=x2a}
-C {devices/lab_pin.sym} 2820 2400 0 1 {name=l244 lab=vdd}
+C {devices/lab_pin.sym} 2820 2430 0 1 {name=l245 lab=x2a}
+C {devices/lab_pin.sym} 2780 2400 0 0 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 2820 2370 0 1 {name=l247 lab=x2a}
+C {devices/lab_pin.sym} 2820 2400 0 1 {name=l248 lab=vdd}
 T {20 fF a plate to vss, its channel held on by the plate's 2 to 3 V: with ref and smp both open C2 floats, and the switch edges kicked its plates 0.5 V above vdd} 2880 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 2400 0 0 {name=MCX2 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 3520 2430 0 1 {name=l245 lab=y2a}
-C {devices/lab_pin.sym} 3480 2400 0 0 {name=l246 lab=vss}
-C {devices/lab_pin.sym} 3520 2370 0 1 {name=l247 lab=y2a}
-C {devices/lab_pin.sym} 3520 2400 0 1 {name=l248 lab=vdd}
+C {devices/lab_pin.sym} 3520 2430 0 1 {name=l249 lab=y2a}
+C {devices/lab_pin.sym} 3480 2400 0 0 {name=l250 lab=vss}
+C {devices/lab_pin.sym} 3520 2370 0 1 {name=l251 lab=y2a}
+C {devices/lab_pin.sym} 3520 2400 0 1 {name=l252 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 2400 0 0 {name=MCX3 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 4220 2430 0 1 {name=l249 lab=x2b}
-C {devices/lab_pin.sym} 4180 2400 0 0 {name=l250 lab=vss}
-C {devices/lab_pin.sym} 4220 2370 0 1 {name=l251 lab=x2b}
-C {devices/lab_pin.sym} 4220 2400 0 1 {name=l252 lab=vdd}
+C {devices/lab_pin.sym} 4220 2430 0 1 {name=l253 lab=x2b}
+C {devices/lab_pin.sym} 4180 2400 0 0 {name=l254 lab=vss}
+C {devices/lab_pin.sym} 4220 2370 0 1 {name=l255 lab=x2b}
+C {devices/lab_pin.sym} 4220 2400 0 1 {name=l256 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4900 2400 0 0 {name=MCX4 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 4920 2430 0 1 {name=l253 lab=y2b}
-C {devices/lab_pin.sym} 4880 2400 0 0 {name=l254 lab=vss}
-C {devices/lab_pin.sym} 4920 2370 0 1 {name=l255 lab=y2b}
-C {devices/lab_pin.sym} 4920 2400 0 1 {name=l256 lab=vdd}
+C {devices/lab_pin.sym} 4920 2430 0 1 {name=l257 lab=y2b}
+C {devices/lab_pin.sym} 4880 2400 0 0 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 4920 2370 0 1 {name=l259 lab=y2b}
+C {devices/lab_pin.sym} 4920 2400 0 1 {name=l260 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 2400 0 0 {name=MPRA l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 5620 2430 0 1 {name=l257 lab=outp}
-C {devices/lab_pin.sym} 5580 2400 0 0 {name=l258 lab=ref_b}
-C {devices/lab_pin.sym} 5620 2370 0 1 {name=l259 lab=x2a}
-C {devices/lab_pin.sym} 5620 2400 0 1 {name=l260 lab=vdd}
+C {devices/lab_pin.sym} 5620 2430 0 1 {name=l261 lab=outp}
+C {devices/lab_pin.sym} 5580 2400 0 0 {name=l262 lab=ref_b}
+C {devices/lab_pin.sym} 5620 2370 0 1 {name=l263 lab=x2a}
+C {devices/lab_pin.sym} 5620 2400 0 1 {name=l264 lab=vdd}
 T {refresh closes C2 across C1 in reset, pmos alone since an nmos is off at this level} 5680 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6300 2400 0 0 {name=MPRB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 6320 2430 0 1 {name=l261 lab=cmfb}
-C {devices/lab_pin.sym} 6280 2400 0 0 {name=l262 lab=ref_b}
-C {devices/lab_pin.sym} 6320 2370 0 1 {name=l263 lab=y2a}
-C {devices/lab_pin.sym} 6320 2400 0 1 {name=l264 lab=vdd}
+C {devices/lab_pin.sym} 6320 2430 0 1 {name=l265 lab=cmfb}
+C {devices/lab_pin.sym} 6280 2400 0 0 {name=l266 lab=ref_b}
+C {devices/lab_pin.sym} 6320 2370 0 1 {name=l267 lab=y2a}
+C {devices/lab_pin.sym} 6320 2400 0 1 {name=l268 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 2400 0 0 {name=MPRC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 7020 2430 0 1 {name=l265 lab=outn}
-C {devices/lab_pin.sym} 6980 2400 0 0 {name=l266 lab=ref_b}
-C {devices/lab_pin.sym} 7020 2370 0 1 {name=l267 lab=x2b}
-C {devices/lab_pin.sym} 7020 2400 0 1 {name=l268 lab=vdd}
+C {devices/lab_pin.sym} 7020 2430 0 1 {name=l269 lab=outn}
+C {devices/lab_pin.sym} 6980 2400 0 0 {name=l270 lab=ref_b}
+C {devices/lab_pin.sym} 7020 2370 0 1 {name=l271 lab=x2b}
+C {devices/lab_pin.sym} 7020 2400 0 1 {name=l272 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7700 2400 0 0 {name=MPRD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 7720 2430 0 1 {name=l269 lab=cmfb}
-C {devices/lab_pin.sym} 7680 2400 0 0 {name=l270 lab=ref_b}
-C {devices/lab_pin.sym} 7720 2370 0 1 {name=l271 lab=y2b}
-C {devices/lab_pin.sym} 7720 2400 0 1 {name=l272 lab=vdd}
+C {devices/lab_pin.sym} 7720 2430 0 1 {name=l273 lab=cmfb}
+C {devices/lab_pin.sym} 7680 2400 0 0 {name=l274 lab=ref_b}
+C {devices/lab_pin.sym} 7720 2370 0 1 {name=l275 lab=y2b}
+C {devices/lab_pin.sym} 7720 2400 0 1 {name=l276 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8400 2400 0 0 {name=MPSA l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 8420 2430 0 1 {name=l273 lab=vset}
-C {devices/lab_pin.sym} 8380 2400 0 0 {name=l274 lab=smp_b}
-C {devices/lab_pin.sym} 8420 2370 0 1 {name=l275 lab=x2a}
-C {devices/lab_pin.sym} 8420 2400 0 1 {name=l276 lab=vdd}
+C {devices/lab_pin.sym} 8420 2430 0 1 {name=l277 lab=vset}
+C {devices/lab_pin.sym} 8380 2400 0 0 {name=l278 lab=smp_b}
+C {devices/lab_pin.sym} 8420 2370 0 1 {name=l279 lab=x2a}
+C {devices/lab_pin.sym} 8420 2400 0 1 {name=l280 lab=vdd}
 T {sample charges C2 to vset - vbrep} 8480 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9100 2400 0 0 {name=MPSB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 9120 2430 0 1 {name=l277 lab=vbrep}
-C {devices/lab_pin.sym} 9080 2400 0 0 {name=l278 lab=smp_b}
-C {devices/lab_pin.sym} 9120 2370 0 1 {name=l279 lab=y2a}
-C {devices/lab_pin.sym} 9120 2400 0 1 {name=l280 lab=vdd}
+C {devices/lab_pin.sym} 9120 2430 0 1 {name=l281 lab=vbrep}
+C {devices/lab_pin.sym} 9080 2400 0 0 {name=l282 lab=smp_b}
+C {devices/lab_pin.sym} 9120 2370 0 1 {name=l283 lab=y2a}
+C {devices/lab_pin.sym} 9120 2400 0 1 {name=l284 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9800 2400 0 0 {name=MPSC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 9820 2430 0 1 {name=l281 lab=vset}
-C {devices/lab_pin.sym} 9780 2400 0 0 {name=l282 lab=smp_b}
-C {devices/lab_pin.sym} 9820 2370 0 1 {name=l283 lab=x2b}
-C {devices/lab_pin.sym} 9820 2400 0 1 {name=l284 lab=vdd}
+C {devices/lab_pin.sym} 9820 2430 0 1 {name=l285 lab=vset}
+C {devices/lab_pin.sym} 9780 2400 0 0 {name=l286 lab=smp_b}
+C {devices/lab_pin.sym} 9820 2370 0 1 {name=l287 lab=x2b}
+C {devices/lab_pin.sym} 9820 2400 0 1 {name=l288 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 10500 2400 0 0 {name=MPSD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 10520 2430 0 1 {name=l285 lab=vbrep}
-C {devices/lab_pin.sym} 10480 2400 0 0 {name=l286 lab=smp_b}
-C {devices/lab_pin.sym} 10520 2370 0 1 {name=l287 lab=y2b}
-C {devices/lab_pin.sym} 10520 2400 0 1 {name=l288 lab=vdd}
+C {devices/lab_pin.sym} 10520 2430 0 1 {name=l289 lab=vbrep}
+C {devices/lab_pin.sym} 10480 2400 0 0 {name=l290 lab=smp_b}
+C {devices/lab_pin.sym} 10520 2370 0 1 {name=l291 lab=y2b}
+C {devices/lab_pin.sym} 10520 2400 0 1 {name=l292 lab=vdd}
 T {switch dummies, half size on the complementary phase, so each switch's channel charge is taken back} 0 2680 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=MDR1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=l289 lab=outp}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l290 lab=ref}
-C {devices/lab_pin.sym} 20 2770 0 1 {name=l291 lab=outp}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=l292 lab=vdd}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l293 lab=outp}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l294 lab=ref}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l295 lab=outp}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l296 lab=vdd}
 T {one at every side of a switch that a stiff source does not drive} 80 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 2800 0 0 {name=MDR2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 720 2830 0 1 {name=l293 lab=x2a}
-C {devices/lab_pin.sym} 680 2800 0 0 {name=l294 lab=ref}
-C {devices/lab_pin.sym} 720 2770 0 1 {name=l295 lab=x2a}
-C {devices/lab_pin.sym} 720 2800 0 1 {name=l296 lab=vdd}
+C {devices/lab_pin.sym} 720 2830 0 1 {name=l297 lab=x2a}
+C {devices/lab_pin.sym} 680 2800 0 0 {name=l298 lab=ref}
+C {devices/lab_pin.sym} 720 2770 0 1 {name=l299 lab=x2a}
+C {devices/lab_pin.sym} 720 2800 0 1 {name=l300 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2800 0 0 {name=MDR3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1420 2830 0 1 {name=l297 lab=y2a}
-C {devices/lab_pin.sym} 1380 2800 0 0 {name=l298 lab=ref}
-C {devices/lab_pin.sym} 1420 2770 0 1 {name=l299 lab=y2a}
-C {devices/lab_pin.sym} 1420 2800 0 1 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} 1420 2830 0 1 {name=l301 lab=y2a}
+C {devices/lab_pin.sym} 1380 2800 0 0 {name=l302 lab=ref}
+C {devices/lab_pin.sym} 1420 2770 0 1 {name=l303 lab=y2a}
+C {devices/lab_pin.sym} 1420 2800 0 1 {name=l304 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2800 0 0 {name=MDR4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2120 2830 0 1 {name=l301 lab=outn}
-C {devices/lab_pin.sym} 2080 2800 0 0 {name=l302 lab=ref}
-C {devices/lab_pin.sym} 2120 2770 0 1 {name=l303 lab=outn}
-C {devices/lab_pin.sym} 2120 2800 0 1 {name=l304 lab=vdd}
+C {devices/lab_pin.sym} 2120 2830 0 1 {name=l305 lab=outn}
+C {devices/lab_pin.sym} 2080 2800 0 0 {name=l306 lab=ref}
+C {devices/lab_pin.sym} 2120 2770 0 1 {name=l307 lab=outn}
+C {devices/lab_pin.sym} 2120 2800 0 1 {name=l308 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2800 0 0 {name=MDR5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2820 2830 0 1 {name=l305 lab=x2b}
-C {devices/lab_pin.sym} 2780 2800 0 0 {name=l306 lab=ref}
-C {devices/lab_pin.sym} 2820 2770 0 1 {name=l307 lab=x2b}
-C {devices/lab_pin.sym} 2820 2800 0 1 {name=l308 lab=vdd}
+C {devices/lab_pin.sym} 2820 2830 0 1 {name=l309 lab=x2b}
+C {devices/lab_pin.sym} 2780 2800 0 0 {name=l310 lab=ref}
+C {devices/lab_pin.sym} 2820 2770 0 1 {name=l311 lab=x2b}
+C {devices/lab_pin.sym} 2820 2800 0 1 {name=l312 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 2800 0 0 {name=MDR6 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 3520 2830 0 1 {name=l309 lab=y2b}
-C {devices/lab_pin.sym} 3480 2800 0 0 {name=l310 lab=ref}
-C {devices/lab_pin.sym} 3520 2770 0 1 {name=l311 lab=y2b}
-C {devices/lab_pin.sym} 3520 2800 0 1 {name=l312 lab=vdd}
+C {devices/lab_pin.sym} 3520 2830 0 1 {name=l313 lab=y2b}
+C {devices/lab_pin.sym} 3480 2800 0 0 {name=l314 lab=ref}
+C {devices/lab_pin.sym} 3520 2770 0 1 {name=l315 lab=y2b}
+C {devices/lab_pin.sym} 3520 2800 0 1 {name=l316 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 2800 0 0 {name=MDR7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 4220 2830 0 1 {name=l313 lab=cmfb}
-C {devices/lab_pin.sym} 4180 2800 0 0 {name=l314 lab=ref}
-C {devices/lab_pin.sym} 4220 2770 0 1 {name=l315 lab=cmfb}
-C {devices/lab_pin.sym} 4220 2800 0 1 {name=l316 lab=vdd}
+C {devices/lab_pin.sym} 4220 2830 0 1 {name=l317 lab=cmfb}
+C {devices/lab_pin.sym} 4180 2800 0 0 {name=l318 lab=ref}
+C {devices/lab_pin.sym} 4220 2770 0 1 {name=l319 lab=cmfb}
+C {devices/lab_pin.sym} 4220 2800 0 1 {name=l320 lab=vdd}
 T {two switches meet at cmfb} 4280 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4900 2800 0 0 {name=MDS1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 4920 2830 0 1 {name=l317 lab=x2a}
-C {devices/lab_pin.sym} 4880 2800 0 0 {name=l318 lab=smp}
-C {devices/lab_pin.sym} 4920 2770 0 1 {name=l319 lab=x2a}
-C {devices/lab_pin.sym} 4920 2800 0 1 {name=l320 lab=vdd}
+C {devices/lab_pin.sym} 4920 2830 0 1 {name=l321 lab=x2a}
+C {devices/lab_pin.sym} 4880 2800 0 0 {name=l322 lab=smp}
+C {devices/lab_pin.sym} 4920 2770 0 1 {name=l323 lab=x2a}
+C {devices/lab_pin.sym} 4920 2800 0 1 {name=l324 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 2800 0 0 {name=MDS2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 5620 2830 0 1 {name=l321 lab=y2a}
-C {devices/lab_pin.sym} 5580 2800 0 0 {name=l322 lab=smp}
-C {devices/lab_pin.sym} 5620 2770 0 1 {name=l323 lab=y2a}
-C {devices/lab_pin.sym} 5620 2800 0 1 {name=l324 lab=vdd}
+C {devices/lab_pin.sym} 5620 2830 0 1 {name=l325 lab=y2a}
+C {devices/lab_pin.sym} 5580 2800 0 0 {name=l326 lab=smp}
+C {devices/lab_pin.sym} 5620 2770 0 1 {name=l327 lab=y2a}
+C {devices/lab_pin.sym} 5620 2800 0 1 {name=l328 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6300 2800 0 0 {name=MDS3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 6320 2830 0 1 {name=l325 lab=x2b}
-C {devices/lab_pin.sym} 6280 2800 0 0 {name=l326 lab=smp}
-C {devices/lab_pin.sym} 6320 2770 0 1 {name=l327 lab=x2b}
-C {devices/lab_pin.sym} 6320 2800 0 1 {name=l328 lab=vdd}
+C {devices/lab_pin.sym} 6320 2830 0 1 {name=l329 lab=x2b}
+C {devices/lab_pin.sym} 6280 2800 0 0 {name=l330 lab=smp}
+C {devices/lab_pin.sym} 6320 2770 0 1 {name=l331 lab=x2b}
+C {devices/lab_pin.sym} 6320 2800 0 1 {name=l332 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 2800 0 0 {name=MDS4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 7020 2830 0 1 {name=l329 lab=y2b}
-C {devices/lab_pin.sym} 6980 2800 0 0 {name=l330 lab=smp}
-C {devices/lab_pin.sym} 7020 2770 0 1 {name=l331 lab=y2b}
-C {devices/lab_pin.sym} 7020 2800 0 1 {name=l332 lab=vdd}
+C {devices/lab_pin.sym} 7020 2830 0 1 {name=l333 lab=y2b}
+C {devices/lab_pin.sym} 6980 2800 0 0 {name=l334 lab=smp}
+C {devices/lab_pin.sym} 7020 2770 0 1 {name=l335 lab=y2b}
+C {devices/lab_pin.sym} 7020 2800 0 1 {name=l336 lab=vdd}
