@@ -254,6 +254,7 @@ def test_power_fails_without_a_comparator(tmp_path):
     assert "supply_mw" not in figures
 
 
+@pytest.mark.parametrize("bench", ["powerup", "pattern"])
 @pytest.mark.parametrize("cm_error, spike, spike_at, expected", [
     ("20m", "60m", "0.95n", 80),     # inside the strongArm's integration, from lat rising to dp + dn at 1.5 vdd
     ("20m", "60m", "0.82n", 80),     # over the sample 0.05 ns before lat rises, gone when it has risen
@@ -261,8 +262,8 @@ def test_power_fails_without_a_comparator(tmp_path):
     ("20m", "60m", "5n", 20),        # in the decision phase, where no sample falls
     ("-30m", "0", "5n", 30),
 ])
-def test_powerup_samples_the_common_mode(tmp_path, cm_error, spike, spike_at, expected):
-    figures, output = run_bench(tmp_path, "powerup", cm_error=cm_error, spike=spike, spike_at=spike_at)
+def test_the_common_mode_is_sampled(tmp_path, bench, cm_error, spike, spike_at, expected):
+    figures, output = run_bench(tmp_path, bench, cm_error=cm_error, spike=spike, spike_at=spike_at)
     assert not errors(output)
     assert figures["cm_error_mv"] == pytest.approx(expected, abs=1)
 
@@ -304,18 +305,6 @@ def test_powerup_reports_the_npn_voltages(tmp_path, nodes, figure, expected):
     figures, output = run_bench(tmp_path, "powerup", cm_error="20m", **nodes)
     assert not errors(output)
     assert figures[figure] == pytest.approx(expected, abs=2e-3)
-
-
-@pytest.mark.parametrize("cm_error, spike, spike_at, expected", [
-    ("20m", "60m", "0.95n", 80),     # inside the strongArm's integration
-    ("20m", "60m", "38.96n", 80),    # 1 ns before the next rising edge
-    ("20m", "60m", "5n", 20),        # in the decision phase, where no sample falls
-    ("-30m", "0", "5n", 30),
-])
-def test_pattern_samples_the_common_mode(tmp_path, cm_error, spike, spike_at, expected):
-    figures, output = run_bench(tmp_path, "pattern", cm_error=cm_error, spike=spike, spike_at=spike_at)
-    assert not errors(output)
-    assert figures["cm_error_mv"] == pytest.approx(expected, abs=1)
 
 
 @pytest.mark.parametrize("cycle, expected", [(9, 20), (10, 80), (100, 80), (101, 20)])
