@@ -10,9 +10,11 @@ xr1 0 inp rcs1 rcs1 sg13_hv_pmos w=40u l=1u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u 
 xr2 0 inn rcs1 rcs1 sg13_hv_pmos w=40u l=1u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * a replica of the npn tail at its gate voltage, its drain swept after the op: saturation is where its
-* output conductance falls within twice its value at 1 V, as in the ramp bench
-vgrep grep 0 dc 0
-vdrep drep 0 dc 1
+* output conductance falls within twice its value at 1 V, as in the ramp bench. Its gate follows nbias and
+* its drain starts at 0 V in the op too, so the sweep's first op solves the very circuit that the search
+* solved last: from a new start the op failed at tt, 12 uA, vcm 0.7 V in the output-clamp npn.
+egrep grep 0 xpre.nbias 0 1
+vdrep drep 0 dc 0
 xtrep drep grep 0 0 sg13_hv_nmos w=400u l=1u ng=20 m=1 as=82p ad=76p ps=448u pd=408u
 
 .control
@@ -49,8 +51,6 @@ end
 * tail: the sweep reruns the op at every point, so it comes last
 let tail_vds = v(xpre.e2)
 set tail_vds = $&tail_vds
-let tail_gate = v(xpre.nbias)
-alter vgrep dc = tail_gate
 dc vdrep 0 1 5m
 let current = -i(vdrep)
 let drain = v(drep)
