@@ -9,7 +9,8 @@ then simulated. A third review read the cells and benches at their tt
 operating point, with hand analysis, one .ac and crossing runs made outside
 the project, and raised T1 to T18. A fourth review read the cells, the
 benches, the layout script and the datasheet of that landing, ran short
-benches of its own on the extracted preamp, and raised U1 to U8. The last
+benches of its own on the extracted preamp, and raised U1 to U8. V1 and V2
+are faults found later in the landed design. The last
 column names the test or run that covers each case and whether it has run;
 "CI" figures are from the clean-clone `.ci/run` named in the README, on the
 extracted preamp.
@@ -360,3 +361,16 @@ extracted preamp.
      - moderate
      - a short table after the block diagram.
      - README, from the clean-clone `.ci/run` it names.
+   * - V1
+     - full-scale inputs moved e2 0.3 V, kicking the output common mode
+       74 mV from vset at fast_hot, 8 uA.
+     - serious
+     - each base clamp into a tap 0.4 down the other load.
+     - cm_pattern at every corner, 8 to 12 uA, and the crossing
+       ss_hot_low_supply, in CI.
+   * - V2
+     - vcas followed ibias: npn Vce 1.62 V at fast_hot, 12 uA, after full
+       scale.
+     - moderate
+     - vcas from the Vbe / R_B current.
+     - npn_vce_pattern at every corner, 8 to 12 uA, in CI.

@@ -472,7 +472,7 @@ mos r3 MPG pmos_w18_l2_ng2 45.08 pg pg vdd
 
 # first stage: the input pair ABBA in its own well on cs1, the loads mirrored about x 81.2 between R_B's
 # halves
-# Each load is three units in series, b at the top of the inner one; its taps rise on the outer side of b1 and
+# Each load is three units in series, b at the top of the longer inner one; its taps rise on the outer side of b1 and
 # of b2, the lower joins are made below the row and the upper ones across adjacent heads, so no long riser
 # runs between b1 and b2. The taps share the output tracks' slots in c2, left of where the outputs begin.
 mos r3 MPT1 pmos_w60_l2_ng6 29.5 cs1 pg vdd
@@ -484,19 +484,19 @@ mos r3 M1 pmos_w20_l1_ng2 18.48 b1 inp cs1
 mos r3 DM2 pmos_w10_l1_ng1 22.54 cs1 cs1 cs1
 res r2 DR1 rppd_w1_l38p4 71.2 vss vss
 res r2 RB2 rppd_w1_l38p4 73.2 - vss
-res r2 RL1C rppd_w1_l25p6 75.2 vss -
-res r2 RL1B rppd_w1_l25p6 77.2 - -
-res r2 RL1A rppd_w1_l25p6 79.2 rl1 b1
-res r2 RL2A rppd_w1_l25p6 81.2 - b2
-res r2 RL2B rppd_w1_l25p6 83.2 rl2 -
-res r2 RL2C rppd_w1_l25p6 85.2 vss -
+res r2 RL1C rppd_w1_l23p04 75.2 vss -
+res r2 RL1B rppd_w1_l23p04 77.2 - -
+res r2 RL1A rppd_w1_l30p72 79.2 rl1 b1
+res r2 RL2A rppd_w1_l30p72 81.2 - b2
+res r2 RL2B rppd_w1_l23p04 83.2 rl2 -
+res r2 RL2C rppd_w1_l23p04 85.2 vss -
 res r2 RB1 rppd_w1_l38p4 87.2 - nf
 res r2 DR2 rppd_w1_l38p4 89.2 vss vss
 join_ends r2 {77.2 79.2} 0
 join_ends r2 {81.2 83.2} 0
 join_ends r2 {73.2 87.2} 2
-join_tops r2 {75.2 77.2} 25.6
-join_tops r2 {83.2 85.2} 25.6
+join_tops r2 {75.2 77.2} 23.04
+join_tops r2 {83.2 85.2} 23.04
 npn r2 QK1 58.7 rl2 b1 b1
 npn r2 QK2 64.5 rl1 b2 b2 flip
 

@@ -162,23 +162,23 @@ C {devices/lab_pin.sym} 1420 830 0 1 {name=l85 lab=b2}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l86 lab=inn}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l87 lab=cs1}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l88 lab=cs1}
-C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RL1A w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RL1A w=1u l=30.72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 770 0 0 {name=l89 lab=b1}
 C {devices/lab_pin.sym} 2100 830 0 0 {name=l90 lab=rl1}
-T {R_L 20 kohm in three units, bases at 1.67 Vbe; the tap rl1 a third down feeds the other side's clamp} 2180 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RL1B w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_L 20 kohm in three units, bases at 1.67 Vbe; the tap rl1 0.4 of R_L down feeds the other side's clamp} 2180 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RL1B w=1u l=23.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 770 0 0 {name=l91 lab=rl1}
 C {devices/lab_pin.sym} 2800 830 0 0 {name=l92 lab=rl1x}
-C {sg13g2_pr/rppd.sym} 3500 800 0 0 {name=RL1C w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 800 0 0 {name=RL1C w=1u l=23.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3500 770 0 0 {name=l93 lab=rl1x}
 C {devices/lab_pin.sym} 3500 830 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=RL2A w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=RL2A w=1u l=30.72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4200 770 0 0 {name=l95 lab=b2}
 C {devices/lab_pin.sym} 4200 830 0 0 {name=l96 lab=rl2}
-C {sg13g2_pr/rppd.sym} 4900 800 0 0 {name=RL2B w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4900 800 0 0 {name=RL2B w=1u l=23.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4900 770 0 0 {name=l97 lab=rl2}
 C {devices/lab_pin.sym} 4900 830 0 0 {name=l98 lab=rl2x}
-C {sg13g2_pr/rppd.sym} 5600 800 0 0 {name=RL2C w=1u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5600 800 0 0 {name=RL2C w=1u l=23.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5600 770 0 0 {name=l99 lab=rl2x}
 C {devices/lab_pin.sym} 5600 830 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 6300 800 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 6320 770 0 1 {name=l101 lab=rl2}
 C {devices/lab_pin.sym} 6280 800 0 0 {name=l102 lab=b1}
 C {devices/lab_pin.sym} 6320 830 0 1 {name=l103 lab=b1}
 C {devices/lab_pin.sym} 6320 800 0 1 {name=l104 lab=vss}
-T {base clamp on the base-collector junction into the other load's tap: a full-scale input lifts the high base 0.16 V, not 0.35 V, so e2 moves half as far; at rest it sees a third of a base, 0.3 V, and carries no current that matters; no npn sees reverse Vbe} 6380 840 0 0 0.2 0.2 {}
+T {base clamp on the base-collector junction into the other load's tap: a full-scale input lifts the high base about 0.12 V, not 0.35 V; at rest it sees 0.4 of a base, 0.4 V, and carries too little to move the offset (at half a base it did); no npn sees reverse Vbe} 6380 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 7000 800 0 0 {name=QK2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 7020 770 0 1 {name=l105 lab=rl1}
 C {devices/lab_pin.sym} 6980 800 0 0 {name=l106 lab=b2}

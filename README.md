@@ -152,7 +152,9 @@ and the pin's cascode MPK has an n-well of its own on ibias. The npn pair is
 ABBA with a dummy npn beside each device, and the npn row lies just under its
 channel, so that its risers are short. The rppd loads and R_B are
 common-centroid between dummies, with b1 and b2 on the loads' top ends and the
-other ends joined below the row. C1, C2, COP and CON sit inside a ring of
+other ends joined below the row. Each load is three units in series, and
+its tap (rl1, rl2) rises on the outer side of b1 or b2 to the other side's
+base clamp. C1, C2, COP and CON sit inside a ring of
 dummy capacitors, and a substrate tie ring surrounds the cell. The start-up
 kick lies in the nmos row beside MB0: RSK as twelve rppd segments, MSK and
 MSTP in a vdd well of their own, and CSK, so that nk and stb have tracks in

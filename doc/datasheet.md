@@ -57,13 +57,22 @@ hold it until the next rising edge. At the falling edge lat falls, eq closes,
 smp opens and ref closes, in that order. After the latch has fired the
 second-stage outputs run apart until an output clamp, two npn base-collector
 diodes across the outputs (QO1, QO2), holds them at 0.6 to 0.9 V
-differential.
+differential. A large input is held at the bases by the base clamp (QK1,
+QK2), npn base-collector diodes from each base into a tap 0.4 of the way
+down the other base's load. Under a full-scale input the higher base then
+rises about 0.12 V rather than 0.35 V, so the npn pair's common emitter moves
+a third as far when the input changes between full scale and small values,
+and the output common mode stays near its set point. At rest each clamp
+diode sees 0.4 of a base voltage and carries too little current to move the
+offset.
 
 The bias current enters at ibias through a common-gate pmos (MPK), so the
 pin sits at 1.4 to 1.9 V over the corners and the source's capacitance, up
 to 1 pF with its route, stays out of the bias loop. The first stage's
 current follows Vbe alone, I1 = (10/3) Vbe / R_B with R_B equal to R_L, so
-the bases of the npn pair sit at 1.67 Vbe for any ibias from 8 to 12 uA. At
+the bases of the npn pair sit at 1.67 Vbe for any ibias from 8 to 12 uA. The
+cascode gate vcas takes a copy of the same current through RCR, so the npn
+collectors sit near 1.8 Vbe, also independent of ibias. At
 power-up a pmos (MSK) charges the bias loop through 100 kohm until the
 mirrors draw current, and then turns off for good.
 
