@@ -470,11 +470,11 @@ npn r2 QR 165.3 nq nq vss
 mos r2 MF nmos_w10_l1_ng2 192.3 pg ng nf
 mos r3 MPG pmos_w18_l2_ng2 45.08 pg pg vdd
 
-# first stage: the input pair ABBA in its own well on cs1, the loads mirrored about x 81.2 between R_B's
-# halves
-# Each load is three units in series, b at the top of the longer inner one; its taps rise on the outer side of b1 and
-# of b2, the lower joins are made below the row and the upper ones across adjacent heads, so no long riser
-# runs between b1 and b2. The taps share the output tracks' slots in c2, left of where the outputs begin.
+# first stage: the input pair ABBA in its own well on cs1, the loads placed mirror-wise about x 80.7, between R_B's halves
+# Each load is three units in series, b at the top of the longer inner one. Its tap rises on the outer side
+# of b1 or b2, the lower joins are made below the row and the upper ones across adjacent heads, so no long
+# riser runs between b1 and b2. The taps share the output tracks' slots in c2, left of where the outputs
+# begin.
 mos r3 MPT1 pmos_w60_l2_ng6 29.5 cs1 pg vdd
 mos r3 DM1 pmos_w10_l1_ng1 3.62 cs1 cs1 cs1
 mos r3 M1 pmos_w20_l1_ng2 6.3 b1 inp cs1

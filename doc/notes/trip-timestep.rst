@@ -49,3 +49,15 @@ Attempts, each on both runs' own decks:
    trapezoidal integration or reltol 1e-4, but neither was tried on these
    runs. offset_sigma, ripple_shift and the stress rows under the ripple are
    listed in signoff/pending meanwhile.
+6. With the tapped base clamps, in the clean-clone `.ci/run` of commit
+   a6304f3, the same stop in xqo2 ended 4 of the 60 trip runs (tt sample 2
+   and slow_cold sample 11 at 1.04 us, fast_hot samples 4 and 10) and the
+   model bench's delay run at tt at 1.68 us, which left model_delay without a
+   figure at tt. Which runs stop moved with every change to the preamp: with
+   the tap a third down (commit 68aab49, `signoff sim` of the trip and model
+   benches), the trip runs at tt and slow_cold and the model bench all ran
+   through and fast_hot sample 5 stopped. The model bench's delay deck of that CI, rerun alone, stopped at
+   the same step, and ran through with gmin 1e-9, reltol 1e-4 or trapezoidal
+   integration (2.550, 2.550 and 2.557 ns). No option has been changed for
+   the whole configuration, since that needs a full run to show that no
+   other run stops instead.

@@ -208,27 +208,29 @@ without mismatch.
 The budget sets each error against the 5 mV overdrive: the offset as the
 magnitude of its mean plus 3 sigma (99.73 %), the noise at 3 sigma, and the
 ripple shift at the trip bench's edge time. The figures come from the
-clean-clone `.ci/run` of commit 6936b07: the trip runs that gave figures (19
-of 20 at tt and fast_hot, 18 at slow_cold; the others stopped on a timestep
-too small in the output-clamp npn) and the model bench's latch-window noise.
+clean-clone `.ci/run` of commit a6304f3: the trip runs that gave figures (19
+of 20 at tt and slow_cold, 17 at fast_hot; the others stopped on a timestep
+too small in the output-clamp npn, or their trip point moved between the
+searches) and the model bench's latch-window noise, which that run gave at
+slow_cold and fast_hot only, because its delay run at tt stopped.
 
 | Error | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|
-| offset, mean | +0.18 mV | -0.11 mV | -0.01 mV | extracted |
-| offset, sigma | 1.34 mV | 1.22 mV | 1.67 mV | extracted |
-| offset, magnitude of the mean plus 3 sigma | 4.20 mV | 3.77 mV | 5.03 mV | extracted |
-| noise, 3 sigma, latch window | 0.41 mV | 0.34 mV | 0.52 mV | model |
+| offset, mean | +0.42 mV | +0.32 mV | +0.73 mV | extracted |
+| offset, sigma | 1.13 mV | 1.07 mV | 1.59 mV | extracted |
+| offset, magnitude of the mean plus 3 sigma | 3.82 mV | 3.52 mV | 5.49 mV | extracted |
+| noise, 3 sigma, latch window | not measured | 0.34 mV | 0.56 mV | model |
 | ripple shift, trip bench | 0.12 mV | 0.04 mV | 0.12 mV | extracted |
-| left of 5 mV, errors added | 0.28 mV | 0.86 mV | -0.66 mV | |
+| left of 5 mV, errors added | 1.06 mV less the noise | 1.10 mV | -1.17 mV | |
 
-The mirrored layout of the preamp brought the mean offset from +1.16 mV at
-tt and +1.98 mV at fast_hot (the CI of a57bb7b) to within 0.2 mV. At tt the
-three errors take all but 0.28 mV of the overdrive, at slow_cold 0.86 mV is
-left, and at fast_hot they exceed it by 0.66 mV, mostly through the sigma of
-the untrimmed offset. The offset trim is what closes the budget at every
-corner. The ripple shifts were not swept over the edge time with this
-design; the sweep of the earlier design (doc/runs/README.md) found the
-bench's edge time the worst.
+The nominal trip point is within 0.04 mV at every corner (trip_nominal), so
+the means above are those of the 20 mismatch draws, which are the same
+seeds at every corner. At slow_cold 1.10 mV of the overdrive is left, and at
+fast_hot the errors exceed it by 1.17 mV, mostly through the sigma of the
+untrimmed offset. The offset trim is what closes the budget at every corner.
+The ripple shifts were not swept over the edge time with this design; the
+sweep of the earlier design (doc/runs/README.md) found the bench's edge time
+the worst.
 
 ## Layout
 
