@@ -32,5 +32,7 @@ ibias. The attempts, with the tapped base clamp in place:
 2. MPC at 6 um, about 1.8 Vbe: the same sample held its trip point within
    5 uV, as it did at 7 um and with the old bias from pb, and the 20
    fast_hot samples gave figures but for one that stopped in the
-   output-clamp npn. Kept. Its figures at every corner and ibias are those
-   of the README's results.
+   output-clamp npn. Kept. In the clean-clone `.ci/run` of commit a6304f3
+   the pattern bench gave 1.15 to 1.35 V over every corner, ibias and vcm
+   (1.27 V at the crossing ss, 3.0 V, 125 C), the ramp 1.08 V and power-up
+   1.04 V at most.

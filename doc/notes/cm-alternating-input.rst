@@ -58,9 +58,11 @@ R_B stays two 10 kohm units against R_L's three. The three units' extra
 heads make R_L about 0.4 % larger than R_B, a few millivolts on the bases.
 
 With attempt 4 the pattern bench reads, on the extracted preamp with 8 uA
-(`signoff sim` on the commit that drew it), 46.4 mV at the crossing ss,
+in the clean-clone `.ci/run` of commit a6304f3, 46.4 mV at the crossing ss,
 3.0 V, 125 C, 37.1 mV at fast_hot and 47.6 mV at slow_cold, vcm 0.7 V. The
 slow_cold figure is cycle 10, the last of the +-5 mV decisions of power-up,
 as it was with attempt 3, where from cycle 13 on the figure stayed within
-30 mV. The figures at every corner and ibias are those of the README's
-results.
+30 mV. Over every corner, ibias and vcm that run gave 22.7 to 47.6 mV. In
+the same run the model bench's delay run at tt stopped in the output-clamp
+npn, a numerical stop that moves with every change to the preamp (design
+note "Transient runs stopped on a timestep too small").

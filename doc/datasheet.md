@@ -224,8 +224,8 @@ slow_cold and fast_hot only, because its delay run at tt stopped.
 | left of 5 mV, errors added | 1.06 mV less the noise | 1.10 mV | -1.17 mV | |
 
 The nominal trip point is within 0.04 mV at every corner (trip_nominal), so
-the means above are those of the 20 mismatch draws, which are the same
-seeds at every corner. At slow_cold 1.10 mV of the overdrive is left, and at
+the means above come from the mismatch draws that gave figures, with the
+same seeds at every corner. At slow_cold 1.10 mV of the overdrive is left, and at
 fast_hot the errors exceed it by 1.17 mV, mostly through the sigma of the
 untrimmed offset. The offset trim is what closes the budget at every corner.
 The ripple shifts were not swept over the edge time with this design; the
