@@ -27,6 +27,11 @@ xdut vdd 0 inp inn clk ibias outp outn sorrel_trip
 cop outp 0 50f
 con outn 0 50f
 
+* gmin 2e-9 in this deck, over the configuration's 1e-9: with 1e-9 the run at fast_hot, vcm 1.4 V stopped on
+* a timestep too small after a NaN in the npn self-heating (design note "Transient runs stopped on a timestep
+* too small"); 2e-9 moves the delay by under 1 ps and the trip point by less than the search's 10 uV
+.option gmin=2e-9
+
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(xdut.ref) v(xdut.eq) v(xdut.lat) v(xdut.smp) v(xdut.dp) v(xdut.dn)

@@ -41,7 +41,7 @@ lcmfb cmfb_dc cmfb 1e11
 * the op then converge at every corner and crossing (1e12 and 1e10 ohm did not). It draws 3.6 nA at most,
 * a thousandth of the smallest bias current, and from 1 kHz, where the sweeps start, it is above the
 * 0.8 Gohm of the two C1 on cmfb. The op converges with ngspice's own gmin, which the transient benches
-* raise to 1e-11 (the op failed at tt with it), so the decks set it back.
+* raise (the op failed at tt with 1e-11), so the decks set it back.
 * The sparse solver, whatever the configuration says: with the pin cascode and the start-up kick, the gmin
 * and source steps under KLU stopped on a singular matrix in 3 to 9 of 36 runs of cmloop, biasloop, pair and
 * noise over the corners and vcm 0.7, 1.05 and 1.4 V, and in none under the sparse solver.

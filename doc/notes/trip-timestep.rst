@@ -50,14 +50,56 @@ Attempts, each on both runs' own decks:
    runs. offset_sigma, ripple_shift and the stress rows under the ripple are
    listed in signoff/pending meanwhile.
 6. With the tapped base clamps, in the clean-clone `.ci/run` of commit
-   a6304f3, the same stop in xqo2 ended 4 of the 60 trip runs (tt sample 2
-   and slow_cold sample 11 at 1.04 us, fast_hot samples 4 and 10) and the
-   model bench's delay run at tt at 1.68 us, which left model_delay without a
-   figure at tt. Which runs stop moved with every change to the preamp: with
-   the tap a third down (commit 68aab49, `signoff sim` of the trip and model
-   benches), the trip runs at tt and slow_cold and the model bench all ran
-   through and fast_hot sample 5 stopped. The model bench's delay deck of that CI, rerun alone, stopped at
-   the same step, and ran through with gmin 1e-9, reltol 1e-4 or trapezoidal
-   integration (2.550, 2.550 and 2.557 ns). No option has been changed for
-   the whole configuration, since that needs a full run to show that no
-   other run stops instead.
+   a6304f3, the same stop in xqo2 ended 4 of the 60 trip runs (tt sample 2 and
+   slow_cold sample 11 at 1.04 us, fast_hot samples 4 and 10) and the model
+   bench's delay run at tt at 1.68 us, which left model_delay without a figure
+   at tt. Which runs stop moved with every change to the preamp: with the tap
+   a third down (commit 68aab49, `signoff sim` of the trip and model benches),
+   the trip runs at tt and slow_cold and the model bench all ran through and
+   fast_hot sample 5 stopped. The model bench's delay deck of that CI, rerun
+   alone, stopped at the same step, and ran through with gmin 1e-9, reltol
+   1e-4 or trapezoidal integration (2.550, 2.550 and 2.557 ns). No option was
+   changed then for the whole configuration, since that needed a full run to
+   show that no other run stops instead.
+7. Options over the whole configuration, each judged by a full `make
+   signoff` of the tapped-clamp design (commit a268118 and the option):
+
+   - gmin 1e-9: the four trip runs and the model bench's delay run that had
+     stopped ran through (trip tt sample 1 read 1.69 mV with 1e-10 and
+     1e-9), but the delay bench's run at fast_hot, vcm 1.4 V stopped at
+     962 ns in xqo2.
+   - gmin 2e-9: the six stopping decks, that one included, ran through
+     alone; in the full run the trip run of fast_hot sample 11 (1.16 us)
+     and the model bench's clock run at fast_hot (1.12 us) stopped. The run
+     was ended there.
+   - itl4 30 and pivrel 1e-2, each with gmin 1e-9, left the delay run at
+     fast_hot, vcm 1.4 V stopping, and trapezoidal integration with gmin
+     1e-9 the trip run of fast_hot sample 10.
+
+   On the model bench's clock deck at fast_hot, switching the npn self-heating
+   off (instance parameter selft=0 on a copy of the extracted netlist) moved
+   the stop at the same instant to the next npn that kept it: from xqo2 to
+   xqk2 with the output clamps off, to xq2 with all four clamps off; with
+   every active npn off the run went through and the NaN message was gone. The
+   dummies made no difference. Diode-connected output clamps (base-emitter
+   junction) still stopped in xqo2 on the trip run of fast_hot sample 4 (gmin
+   1e-10). The stops whose instant was read fall 2.0 to 2.2 ns after a rising
+   clock edge, while the latch regenerates. So the NaN reaches whichever npn
+   has a thermal node at that step; where it starts was not traced. ngspice's
+   temperature limiting, as its source reads, zeroes a NaN only the first time
+   it meets one.
+
+   Kept: gmin 1e-9 in every configuration, and 2e-9 in the delay deck alone,
+   which the delay bench and the model bench's delay run use; with it the six
+   delay runs and the model bench at the three corners ran through (`signoff
+   sim` of delay and model), with the delay at tt within 1 ps of the runs at
+   1e-10. Self-heating stays on: the extracted netlist has no selft, and
+   switching it off in the input pair would hide a real effect. Which runs
+   stop moves with any change to the circuit or the options, so each such
+   change needs a full run.
+
+   The trip point of trip fast_hot sample 3 moves 35 uV between the
+   searches before and after the ripple with gmin 1e-9, 45 uV with 1e-10
+   and 45 uV with self-heating off in every npn, over the bench's 20 uV,
+   which voids that run. It is not a numerical stop and was not traced
+   further.
