@@ -317,7 +317,7 @@ extracted preamp.
        stress.py, typed out from the cells' netlists) in the powerup and trip
        benches: rail_excursion_powerup, rail_excursion_ripple,
        gate_voltage_powerup and gate_voltage_ripple at every corner, in CI
-       (0.25 V through power-up and 0.24 V under the ripple in the 56 trip runs that ran, 4 having stopped on a timestep too small in the output-clamp npn; the largest gate voltage reads 1.03 to 1.06 times the supply's peak and is listed as unmet in signoff/pending); pytest cases with known excursions in either order, one
+       (the clean-clone run of commit d7d8ff2: 0.25 V through power-up and 0.21 V under the ripple in the 59 trip runs that gave figures; the largest gate voltage reads 1.04 to 1.05 times the supply's peak and is listed as unmet in signoff/pending); pytest cases with known excursions in either order, one
        during the supply ramp, and a node missing from the circuit.
    * - U4
      - the drawn preamp's routing gave the halves of each pair different
@@ -328,7 +328,7 @@ extracted preamp.
        shields with equal extents (design note "Offset and hysteresis from
        the preamp's routing").
      - trip_nominal (the delay bench's trip point with nominal devices, at
-       most 0.1 mV) at every corner and vcm 0.7 and 1.4 V, in CI (0.04 mV at worst; the mean offset of the 19 samples at tt that ran is +0.18 mV, against +1.16 mV before).
+       most 0.1 mV) at every corner and vcm 0.7 and 1.4 V, in CI (the clean-clone run of commit d7d8ff2: 0.04 mV at worst; the mean offset of the 20 samples at tt is +0.42 mV, against +1.16 mV before).
    * - U5
      - the datasheet named an nmos output clamp, drew the 1 kohm source
        resistors inside the IP, left the nominal offset out of the error

@@ -45,59 +45,58 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 The worst figure of each row of signoff/sorrel_trip.toml over the corners, the
 input common modes, ibias where a row names it and the 20 fixed-seed samples,
 and the two rows of signoff/ss_hot_low_supply.toml (the crossing ss, 3.0 V,
-125 C, last two lines), from the clean-clone `.ci/run` of commit a6304f3 on 8
+125 C, last two lines), from the clean-clone `.ci/run` of commit d7d8ff2 on 8
 cores, with the preamp simulated from its extracted layout (capacitance only)
 and clkgen, the strongArm and the SR latch from their schematics.
 doc/datasheet.md has the timing, the model and the error budget.
 
 | Row | Limit | Worst over the corners | Where | Status |
 |---|---|---|---|---|
-| offset sigma, 20 samples at tt | at most 3 mV | 1.13 mV, 19 samples | tt | not measured: 1 run stopped |
+| offset sigma, 20 samples at tt | at most 3 mV | 1.101 mV | tt | met |
 | clock-to-valid delay, 5 mV | at most 8 ns | 2.8286 ns | fast_hot vcm=0.7 | met |
-| trip shift under 100 mV ripple | at most 2 mV | 0.12 mV, 55 runs | tt, fast_hot | not measured: 5 runs gave no figure |
-| trip shift, stretch | at most 0.5 mV | 0.12 mV, 55 runs | tt, fast_hot | not measured: 5 runs gave no figure (stretch) |
-| output common mode, cycles 10 to 100 | at most 50 mV | 43.233 mV | slow_cold | met |
+| trip shift under 100 mV ripple | at most 2 mV | 0.12 mV, 59 runs | tt, fast_hot | not measured: 1 run gave no figure |
+| trip shift, stretch | at most 0.5 mV | 0.12 mV, 59 runs | tt, fast_hot | not measured: 1 run gave no figure (stretch) |
+| output common mode, cycles 10 to 100 | at most 50 mV | 43.215 mV | slow_cold | met |
 | input noise, .noise estimate at 125 C | at most 300 uV | 11.141 uV | fast_hot temp=125 | met |
-| supply power, tt | at most 2 mW | 1.5266 mW | tt | met |
-| model delay against transistors | at most 20 % | 1.293 %, 2 corners | slow_cold | not measured: the tt run stopped |
+| supply power, tt | at most 2 mW | 1.5267 mW | tt | met |
+| model delay against transistors | at most 20 % | 1.273 % | slow_cold | met |
 | wrong ramp decisions, tt | at most 0 | 0 | tt | met |
 | wrong ramp decisions | at most 0 | 0 | tt vcm=0.7 | met |
 | npn Vce on the ramp | at most 1.5 V | 1.0805 V | slow_cold vcm=1.4 | met |
-| npn tail above saturation, ramp | at least 0 mV | 184.99 mV | fast_hot vcm=1.4 | met |
+| npn tail above saturation, ramp | at least 0 mV | 184.94 mV | fast_hot vcm=1.4 | met |
 | CM loop phase margin | at least 45 deg | 71.897 deg | slow_cold | met |
 | bias loop phase margin, pin 0 to 1 pF | at least 45 deg | 54.747 deg | tt | met |
-| reverse Vbe of the input npn, power-up | at most 0.8 V | 0.41354 V | tt | met |
+| reverse Vbe of the input npn, power-up | at most 0.8 V | 0.41352 V | tt | met |
 | npn Vce through power-up | at most 1.5 V | 1.0359 V | slow_cold | met |
-| clkgen phase gap | at least 0.1 ns | 0.3031 ns | tt vcm=1.4 | met |
+| clkgen phase gap | at least 0.1 ns | 0.3035 ns | tt vcm=0.7 | met |
 | hysteresis | at most 0.2 mV | 0.04 mV | slow_cold vcm=0.7 | met |
 | input pair saturation | at least 0 mV | 152.01 mV | fast_hot vcm=0.7 | met |
 | input pair saturation, ibias 8 and 12 uA | at least 0 mV | 118.56 mV | fast_hot ibias_ua=12 vcm=0.7 | met |
 | npn tail saturation, ibias 8 and 12 uA | at least 0 mV | 162.86 mV | fast_hot ibias_ua=8 vcm=1.4 | met |
-| node beyond a rail, power-up | at most 0.3 V | 0.25143 V | tt | met |
-| node beyond a rail, ripple | at most 0.3 V | 0.206 V, 55 runs | tt | not measured: 5 runs gave no figure |
-| gate voltage over supply peak, power-up | at most 1 | 1.0523 | slow_cold | missed |
-| gate voltage over supply peak, ripple | at most 1 | 1.046, 55 runs | fast_hot | not measured: 5 runs gave no figure |
+| node beyond a rail, power-up | at most 0.3 V | 0.25107 V | tt | met |
+| node beyond a rail, ripple | at most 0.3 V | 0.207 V, 59 runs | tt | not measured: 1 run gave no figure |
+| gate voltage over supply peak, power-up | at most 1 | 1.0517 | slow_cold | missed |
+| gate voltage over supply peak, ripple | at most 1 | 1.046, 59 runs | fast_hot | not measured: 1 run gave no figure |
 | nominal trip point, extracted preamp | at most 0.1 mV | 0.04 mV | fast_hot vcm=0.7 | met |
 | npn Vce on the ramp, kit rating | at most 1.4 V | 1.0805 V | slow_cold vcm=1.4 | met |
 | npn Vce through power-up, kit rating | at most 1.4 V | 1.0359 V | slow_cold | met |
-| output common mode, full-scale and small inputs, ibias 8 to 12 uA | at most 50 mV | 47.62 mV | slow_cold ibias_ua=8 vcm=0.7 | met |
-| npn Vce, full-scale and small inputs, ibias 8 to 12 uA | at most 1.5 V | 1.3505 V | tt ibias_ua=12 vcm=1.4 | met |
-| output common mode, full-scale and small inputs, ibias 8 to 12 uA | at most 50 mV | 46.384 mV | ss_hot_low_supply ibias_ua=8 vcm=0.7 | met |
-| npn Vce, full-scale and small inputs, ibias 8 to 12 uA | at most 1.5 V | 1.2717 V | ss_hot_low_supply ibias_ua=12 vcm=1.4 | met |
+| output common mode, full-scale and small inputs, ibias 8 to 12 uA | at most 50 mV | 47.633 mV | slow_cold ibias_ua=8 vcm=0.7 | met |
+| npn Vce, full-scale and small inputs, ibias 8 to 12 uA | at most 1.5 V | 1.3504 V | tt ibias_ua=12 vcm=1.4 | met |
+| output common mode, full-scale and small inputs, ibias 8 to 12 uA | at most 50 mV | 46.394 mV | ss_hot_low_supply ibias_ua=8 vcm=0.7 | met |
+| npn Vce, full-scale and small inputs, ibias 8 to 12 uA | at most 1.5 V | 1.2716 V | ss_hot_low_supply ibias_ua=12 vcm=1.4 | met |
 
 That run ended SIGNOFF PASS on preamp, ff_cold_high_supply and
-ss_hot_low_supply, and SIGNOFF FAIL on sorrel_trip, whose pending list it ran
-with did not yet hold offset_sigma and model_delay. 4 of its 60 trip runs
-and the model bench's delay run at tt stopped on a timestep too small in the
-output-clamp npn, and the trip point of one more trip run moved between its
-searches, which voids the run. That left offset_sigma, ripple_shift,
-model_delay at tt and the stress rows under the ripple unmeasured; the 19 tt
-samples that ran give a sigma of 1.13 mV and the 55 trip runs a largest shift
-of 0.12 mV. Those rows and the largest gate voltage through power-up
-(unmet, with its attempts) are listed in signoff/pending with that run's
-facts. Both circuit faults were caught. The bench runs took 402.4 CPU
-minutes by ngspice's own count and the whole `.ci/run` 50 min 13 s of wall
-time, above the budget of 170 CPU minutes and 30 minutes (ci_time in
+ss_hot_low_supply, and SIGNOFF OPEN on sorrel_trip, with exactly the rows of
+signoff/pending failing. Every run gave figures but one: the trip point of
+trip fast_hot sample 3 moved 35 uV between the searches before and after the
+ripple, over the bench's 20 uV, which voids that run and leaves ripple_shift
+and the stress rows under the ripple unmeasured (the other 59 runs give a
+largest shift of 0.12 mV). The largest gate voltage through power-up is unmet,
+with its attempts. No run stopped on a timestep too small: the configurations
+take gmin 1e-9 and the delay deck 2e-9 (design note "Transient runs stopped on
+a timestep too small"). Both circuit faults were caught. The bench runs took
+386.3 CPU minutes by ngspice's own count and the whole `.ci/run` 48 min 33 s
+of wall time, above the budget of 170 CPU minutes and 30 minutes (ci_time in
 signoff/pending); it has not been run on 2 cores.
 
 The six crossings (`make crossings`), the ripple-edge sweeps (`make

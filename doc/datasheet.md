@@ -208,29 +208,28 @@ without mismatch.
 The budget sets each error against the 5 mV overdrive: the offset as the
 magnitude of its mean plus 3 sigma (99.73 %), the noise at 3 sigma, and the
 ripple shift at the trip bench's edge time. The figures come from the
-clean-clone `.ci/run` of commit a6304f3: the trip runs that gave figures (19
-of 20 at tt and slow_cold, 17 at fast_hot; the others stopped on a timestep
-too small in the output-clamp npn, or their trip point moved between the
-searches) and the model bench's latch-window noise, which that run gave at
-slow_cold and fast_hot only, because its delay run at tt stopped.
+clean-clone `.ci/run` of commit d7d8ff2: the trip runs that gave figures (20
+at tt and slow_cold, 19 at fast_hot, where the trip point of sample 3 moved
+between the searches, which voids its run) and the model bench's
+latch-window noise.
 
 | Error | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|
-| offset, mean | +0.42 mV | +0.32 mV | +0.73 mV | extracted |
-| offset, sigma | 1.13 mV | 1.07 mV | 1.59 mV | extracted |
-| offset, magnitude of the mean plus 3 sigma | 3.82 mV | 3.52 mV | 5.49 mV | extracted |
-| noise, 3 sigma, latch window | not measured | 0.34 mV | 0.56 mV | model |
+| offset, mean | +0.42 mV | +0.31 mV | +0.79 mV | extracted |
+| offset, sigma | 1.10 mV | 1.04 mV | 1.57 mV | extracted |
+| offset, magnitude of the mean plus 3 sigma | 3.73 mV | 3.43 mV | 5.50 mV | extracted |
+| noise, 3 sigma, latch window | 0.41 mV | 0.34 mV | 0.56 mV | model |
 | ripple shift, trip bench | 0.12 mV | 0.04 mV | 0.12 mV | extracted |
-| left of 5 mV, errors added | 1.06 mV less the noise | 1.10 mV | -1.17 mV | |
+| left of 5 mV, errors added | 0.75 mV | 1.19 mV | -1.18 mV | |
 
 The nominal trip point is within 0.04 mV at every corner (trip_nominal), so
-the means above come from the mismatch draws that gave figures, with the
-same seeds at every corner. At slow_cold 1.10 mV of the overdrive is left, and at
-fast_hot the errors exceed it by 1.17 mV, mostly through the sigma of the
-untrimmed offset. The offset trim is what closes the budget at every corner.
-The ripple shifts were not swept over the edge time with this design; the
-sweep of the earlier design (doc/runs/README.md) found the bench's edge time
-the worst.
+the means above come from the mismatch draws that gave figures, with the same
+seeds at every corner. At tt 0.75 mV and at slow_cold 1.19 mV of the overdrive
+is left, and at fast_hot the errors exceed it by 1.18 mV, mostly through the
+sigma of the untrimmed offset. The offset trim is what closes the budget at
+every corner. The ripple shifts were not swept over the edge time with this
+design; the sweep of the earlier design (doc/runs/README.md) found the bench's
+edge time the worst.
 
 ## Layout
 
