@@ -29,7 +29,7 @@ con outn 0 50f
 
 * gmin 2e-9 in this deck, over the configuration's 1e-9: with 1e-9 the run at fast_hot, vcm 1.4 V stopped on
 * a timestep too small after a NaN in the npn self-heating (design note "Transient runs stopped on a timestep
-* too small"); 2e-9 moves the delay by under 1 ps and the trip point by less than the search's 10 uV
+* too small"); against 1e-10 the delay at tt and at fast_hot, vcm 0.7 V moved under 1 ps
 .option gmin=2e-9
 
 .control
