@@ -61,20 +61,21 @@ Attempts, each on both runs' own decks:
    1e-4 or trapezoidal integration (2.550, 2.550 and 2.557 ns). No option was
    changed then for the whole configuration, since that needed a full run to
    show that no other run stops instead.
-7. Options over the whole configuration, each judged by a full `make
-   signoff` of the tapped-clamp design (commit a268118 and the option):
+7. Options over the whole configuration, on the tapped-clamp design of
+   commit a268118, each in a full `make signoff` or on the six decks that
+   had stopped:
 
-   - gmin 1e-9: the four trip runs and the model bench's delay run that had
-     stopped ran through (trip tt sample 1 read 1.69 mV with 1e-10 and
-     1e-9), but the delay bench's run at fast_hot, vcm 1.4 V stopped at
+   - gmin 1e-9, full run: the four trip runs and the model bench's delay run
+     that had stopped ran through (trip tt sample 1 read 1.69 mV with 1e-10
+     and 1e-9), but the delay bench's run at fast_hot, vcm 1.4 V stopped at
      962 ns in xqo2.
-   - gmin 2e-9: the six stopping decks, that one included, ran through
-     alone; in the full run the trip run of fast_hot sample 11 (1.16 us)
-     and the model bench's clock run at fast_hot (1.12 us) stopped. The run
-     was ended there.
-   - itl4 30 and pivrel 1e-2, each with gmin 1e-9, left the delay run at
-     fast_hot, vcm 1.4 V stopping, and trapezoidal integration with gmin
-     1e-9 the trip run of fast_hot sample 10.
+   - gmin 2e-9: the six stopping decks, that one included, ran through alone;
+     in the full run the trip run of fast_hot sample 11 (1.16 us) and the
+     model bench's clock run at fast_hot (1.12 us) stopped. The run was ended
+     there.
+   - on the six decks, itl4 30 and pivrel 1e-2, each with gmin 1e-9, left the
+     delay run at fast_hot, vcm 1.4 V stopping, and trapezoidal integration
+     with gmin 1e-9 the trip run of fast_hot sample 10.
 
    On the model bench's clock deck at fast_hot, switching the npn self-heating
    off (instance parameter selft=0 on a copy of the extracted netlist) moved
