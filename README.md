@@ -96,8 +96,10 @@ with its attempts. No run stopped on a timestep too small: the configurations
 take gmin 1e-9 and the delay deck 2e-9 (design note "Transient runs stopped on
 a timestep too small"). Both circuit faults were caught. The bench runs took
 386.3 CPU minutes by ngspice's own count and the whole `.ci/run` 48 min 33 s
-of wall time, above the budget of 170 CPU minutes and 30 minutes (ci_time in
-signoff/pending); it has not been run on 2 cores.
+of wall time (a second clean-clone run, of commit baf591a, gave the same
+figures in 450.1 CPU minutes and 55 min 27 s), above the budget of 170 CPU
+minutes and 30 minutes (ci_time in signoff/pending); it has not been run on 2
+cores.
 
 The six crossings (`make crossings`), the ripple-edge sweeps (`make
 ripple-sweep`) and the offset attribution (`make offset-attribution`) were
