@@ -2,38 +2,42 @@ sorrel_trip pattern: output common mode and npn Vce while the input alternates b
 .include ../spice/sorrel_trip.spice
 .param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 .param vlow=0.7 vhigh=1.4
-.param tclk=40n tfirst=120n tstop='tfirst + 100 * tclk'
+.param tramp=100n tclk=40n tfirst='tramp + 20n' tstop='tfirst + 100 * tclk'
 
-* supply ramp, bias and clock
-vdd vdd 0 pwl(0 0 100n {vdd})
-.include bias_source.inc
+* supply ramp and clock
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vclk clksrc 0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clksrc clk 50
 
-* decisions 1 to 10 at +-5 mV, then eight repeated: full scale up, +5 mV, full scale down, -5 mV, -100 mV,
-* +5 mV, +100 mV, -5 mV; each input is set at the start of the reset phase before its decision
+* bias current from a cascoded pmos mirror on vdd, which needs 0.3 V across it and gives nothing while vdd is
+* below the pin, so the bias network starts only as the supply rises
+bib vdd ibias i = {ibias_ua * 1u} * max(min(v(vdd, ibias) / 0.3, 1), 0) * (2 - max(min(v(vdd, ibias) / 0.3, 1), 0))
+rib vdd ibias 20meg
+cib ibias 0 {cpin}
+
+* decisions 1 to 6 at +-20 mV, then eight repeated: inp 0.7 V and inn 1.4 V, +5 mV, inp 1.4 V and inn 0.7 V,
+* -5 mV, -100 mV, +5 mV, +100 mV, -5 mV; each input is set at the start of the reset phase before its decision
+* (the last point before the repeat takes the value that the repeat ends on)
 .param c0='tfirst - 20n' e=0.2n
-.param up='vcm + 2.5m' down='vcm - 2.5m' big_up='vcm + 50m' big_down='vcm - 50m'
-vip ip 0 pwl(0 {down}
-+ {c0} {down} {c0+e} {up} {c0+tclk} {up} {c0+tclk+e} {down} {c0+2*tclk} {down} {c0+2*tclk+e} {up}
-+ {c0+3*tclk} {up} {c0+3*tclk+e} {down} {c0+4*tclk} {down} {c0+4*tclk+e} {up} {c0+5*tclk} {up} {c0+5*tclk+e} {down}
-+ {c0+6*tclk} {down} {c0+6*tclk+e} {up} {c0+7*tclk} {up} {c0+7*tclk+e} {down} {c0+8*tclk} {down} {c0+8*tclk+e} {up}
-+ {c0+9*tclk} {up} {c0+9*tclk+e} {down}
-+ {c0+10*tclk} {down} {c0+10*tclk+e} {vhigh} {c0+11*tclk} {vhigh} {c0+11*tclk+e} {up}
-+ {c0+12*tclk} {up} {c0+12*tclk+e} {vlow} {c0+13*tclk} {vlow} {c0+13*tclk+e} {down}
-+ {c0+14*tclk} {down} {c0+14*tclk+e} {big_down} {c0+15*tclk} {big_down} {c0+15*tclk+e} {up}
-+ {c0+16*tclk} {up} {c0+16*tclk+e} {big_up} {c0+17*tclk} {big_up} {c0+17*tclk+e} {down}
-+ {c0+18*tclk} {down}) r={c0+10*tclk}
-vin in 0 pwl(0 {up}
-+ {c0} {up} {c0+e} {down} {c0+tclk} {down} {c0+tclk+e} {up} {c0+2*tclk} {up} {c0+2*tclk+e} {down}
-+ {c0+3*tclk} {down} {c0+3*tclk+e} {up} {c0+4*tclk} {up} {c0+4*tclk+e} {down} {c0+5*tclk} {down} {c0+5*tclk+e} {up}
-+ {c0+6*tclk} {up} {c0+6*tclk+e} {down} {c0+7*tclk} {down} {c0+7*tclk+e} {up} {c0+8*tclk} {up} {c0+8*tclk+e} {down}
-+ {c0+9*tclk} {down} {c0+9*tclk+e} {up}
-+ {c0+10*tclk} {up} {c0+10*tclk+e} {vlow} {c0+11*tclk} {vlow} {c0+11*tclk+e} {down}
-+ {c0+12*tclk} {down} {c0+12*tclk+e} {vhigh} {c0+13*tclk} {vhigh} {c0+13*tclk+e} {up}
-+ {c0+14*tclk} {up} {c0+14*tclk+e} {big_up} {c0+15*tclk} {big_up} {c0+15*tclk+e} {down}
-+ {c0+16*tclk} {down} {c0+16*tclk+e} {big_down} {c0+17*tclk} {big_down} {c0+17*tclk+e} {up}
-+ {c0+18*tclk} {up}) r={c0+10*tclk}
+.param up='vcm + 2.5m' down='vcm - 2.5m' up20='vcm + 10m' down20='vcm - 10m' big_up='vcm + 50m' big_down='vcm - 50m'
+vip ip 0 pwl(0 {down20}
++ {c0} {down20} {c0+e} {up20} {c0+tclk} {up20} {c0+tclk+e} {down20} {c0+2*tclk} {down20} {c0+2*tclk+e} {up20}
++ {c0+3*tclk} {up20} {c0+3*tclk+e} {down20} {c0+4*tclk} {down20} {c0+4*tclk+e} {up20} {c0+5*tclk} {up20}
++ {c0+5*tclk+e} {down20} {c0+6*tclk-e} {down20}
++ {c0+6*tclk} {down} {c0+6*tclk+e} {vlow} {c0+7*tclk} {vlow} {c0+7*tclk+e} {up}
++ {c0+8*tclk} {up} {c0+8*tclk+e} {vhigh} {c0+9*tclk} {vhigh} {c0+9*tclk+e} {down}
++ {c0+10*tclk} {down} {c0+10*tclk+e} {big_down} {c0+11*tclk} {big_down} {c0+11*tclk+e} {up}
++ {c0+12*tclk} {up} {c0+12*tclk+e} {big_up} {c0+13*tclk} {big_up} {c0+13*tclk+e} {down}
++ {c0+14*tclk} {down}) r={c0+6*tclk}
+vin in 0 pwl(0 {up20}
++ {c0} {up20} {c0+e} {down20} {c0+tclk} {down20} {c0+tclk+e} {up20} {c0+2*tclk} {up20} {c0+2*tclk+e} {down20}
++ {c0+3*tclk} {down20} {c0+3*tclk+e} {up20} {c0+4*tclk} {up20} {c0+4*tclk+e} {down20} {c0+5*tclk} {down20}
++ {c0+5*tclk+e} {up20} {c0+6*tclk-e} {up20}
++ {c0+6*tclk} {up} {c0+6*tclk+e} {vhigh} {c0+7*tclk} {vhigh} {c0+7*tclk+e} {down}
++ {c0+8*tclk} {down} {c0+8*tclk+e} {vlow} {c0+9*tclk} {vlow} {c0+9*tclk+e} {up}
++ {c0+10*tclk} {up} {c0+10*tclk+e} {big_up} {c0+11*tclk} {big_up} {c0+11*tclk+e} {down}
++ {c0+12*tclk} {down} {c0+12*tclk+e} {big_down} {c0+13*tclk} {big_down} {c0+13*tclk+e} {up}
++ {c0+14*tclk} {up}) r={c0+6*tclk}
 rip ip inp 1k
 rin in inn 1k
 
