@@ -2,9 +2,9 @@ sorrel_trip pattern: output common mode and npn Vce while the input alternates b
 .include ../spice/sorrel_trip.spice
 .param vdd=3.3 vcm=1.05 ibias_ua=10 cpin=1p
 .param vlow=0.7 vhigh=1.4
-.param tramp=100n tclk=40n tfirst='tramp + 20n' tstop='tfirst + 100 * tclk'
+.param tramp=1u tclk=40n tfirst='tramp + 20n' tstop='tfirst + 100 * tclk'
 
-* supply ramp and clock
+* the datasheet's fastest supply ramp, and the first clock edge 20 ns after it
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vclk clksrc 0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clksrc clk 50

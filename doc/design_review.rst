@@ -9,7 +9,7 @@ then simulated. A third review read the cells and benches at their tt
 operating point, with hand analysis, one .ac and crossing runs made outside
 the project, and raised T1 to T18. A fourth review read the cells, the
 benches, the layout script and the datasheet of that landing, ran short
-benches of its own on the extracted preamp, and raised U1 to U8. V1 and V2
+benches of its own on the extracted preamp, and raised U1 to U8. V1 to V3
 are faults found later in the landed design. The last
 column names the test or run that covers each case and whether it has run;
 "CI" figures are from the clean-clone `.ci/run` named in the README, on the
@@ -374,3 +374,9 @@ extracted preamp.
      - moderate
      - vcas from the Vbe / R_B current.
      - npn_vce_pattern at every corner, 8 to 12 uA, in CI.
+   * - V3
+     - after a 100 ns ramp with 8 uA from vdd, output common mode 56 mV
+       from vset at ss, 3.0 V.
+     - moderate
+     - the datasheet asks for a 1 us ramp.
+     - cm_pattern after 1 us, in CI.

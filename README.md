@@ -34,7 +34,7 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 3.0 to 3.6 V |
+| vdd, vss | supply | 3.0 to 3.6 V, with the supply ramp that doc/datasheet.md gives |
 | inp, inn | input | differential input, common mode 0.7 to 1.4 V |
 | clk | input | 25 MHz clock, low for reset, high for decision |
 | ibias | input | 10 uA, within 8 to 12 uA, sunk into the pin from a source on vdd |
@@ -47,8 +47,12 @@ input common modes, ibias where a row names it and the 20 fixed-seed samples,
 and the two rows of signoff/ss_hot_low_supply.toml (the crossing ss, 3.0 V,
 125 C, last two lines), from the clean-clone `.ci/run` of commit d7d8ff2 on 8
 cores, with the preamp simulated from its extracted layout (capacitance only)
-and clkgen, the strongArm and the SR latch from their schematics.
-doc/datasheet.md has the timing, the model and the error budget.
+and clkgen, the strongArm and the SR latch from their schematics. The four
+rows of the pattern bench (the last four) come instead from `signoff sim` of
+its present form, with the datasheet's 1 us supply ramp and full-scale inputs
+from cycle 7, on commit 69e0e8c (design note "Output common mode missed its
+row after a 100 ns supply ramp"). doc/datasheet.md has the timing, the model
+and the error budget.
 
 | Row | Limit | Worst over the corners | Where | Status |
 |---|---|---|---|---|
@@ -80,10 +84,10 @@ doc/datasheet.md has the timing, the model and the error budget.
 | nominal trip point, extracted preamp | at most 0.1 mV | 0.04 mV | fast_hot vcm=0.7 | met |
 | npn Vce on the ramp, kit rating | at most 1.4 V | 1.0805 V | slow_cold vcm=1.4 | met |
 | npn Vce through power-up, kit rating | at most 1.4 V | 1.0359 V | slow_cold | met |
-| output common mode, full-scale and small inputs, ibias 8 to 12 uA | at most 50 mV | 47.633 mV | slow_cold ibias_ua=8 vcm=0.7 | met |
-| npn Vce, full-scale and small inputs, ibias 8 to 12 uA | at most 1.5 V | 1.3504 V | tt ibias_ua=12 vcm=1.4 | met |
-| output common mode, full-scale and small inputs, ibias 8 to 12 uA | at most 50 mV | 46.394 mV | ss_hot_low_supply ibias_ua=8 vcm=0.7 | met |
-| npn Vce, full-scale and small inputs, ibias 8 to 12 uA | at most 1.5 V | 1.2716 V | ss_hot_low_supply ibias_ua=12 vcm=1.4 | met |
+| output common mode, full-scale and small inputs, ibias 8 to 12 uA | at most 50 mV | 41.686 mV | slow_cold ibias_ua=10 vcm=1.4 | met |
+| npn Vce, full-scale and small inputs, ibias 8 to 12 uA | at most 1.5 V | 1.3595 V | tt ibias_ua=12 vcm=1.4 | met |
+| output common mode, full-scale and small inputs, ibias 8 to 12 uA | at most 50 mV | 38.929 mV | ss_hot_low_supply ibias_ua=8 vcm=1.4 | met |
+| npn Vce, full-scale and small inputs, ibias 8 to 12 uA | at most 1.5 V | 1.2776 V | ss_hot_low_supply ibias_ua=12 vcm=1.4 | met |
 
 That run ended SIGNOFF PASS on preamp, ff_cold_high_supply and
 ss_hot_low_supply, and SIGNOFF OPEN on sorrel_trip, with exactly the rows of
