@@ -50,7 +50,7 @@ Ramp                           ibias       cm_pattern
 10 us, slow_cold               8 uA        35.96 mV (vcm 0.7 V only)
 =============================  ==========  ================================
 
-Each is `signoff sim` of the pattern bench with `--at tramp`, at vcm 0.7 and
-1.4 V unless named. The worst at 1 us is slow_cold with 10 uA at vcm 1.4 V,
+Each is `signoff sim` of the pattern bench, the ramp set by `--at tramp`
+where it was not the deck's own 100 ns, at vcm 0.7 and 1.4 V unless named. The worst at 1 us is slow_cold with 10 uA at vcm 1.4 V,
 and the largest npn Vce over those 24 runs is 1.36 V. The 300 and 500 ns
 ramps were run at the crossing with 8 uA alone, so the datasheet gives 1 us.

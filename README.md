@@ -45,14 +45,10 @@ falling edge lat falls, eq closes, smp opens and ref closes, in that order.
 The worst figure of each row of signoff/sorrel_trip.toml over the corners, the
 input common modes, ibias where a row names it and the 20 fixed-seed samples,
 and the two rows of signoff/ss_hot_low_supply.toml (the crossing ss, 3.0 V,
-125 C, last two lines), from the clean-clone `.ci/run` of commit d7d8ff2 on 8
+125 C, last two lines), from the clean-clone `.ci/run` of commit d6af33e on 8
 cores, with the preamp simulated from its extracted layout (capacitance only)
-and clkgen, the strongArm and the SR latch from their schematics. The four
-rows of the pattern bench (the last four) come instead from `signoff sim` of
-its present form, with the datasheet's 1 us supply ramp and full-scale inputs
-from cycle 7, on commit 69e0e8c (design note "Output common mode missed its
-row after a 100 ns supply ramp"). doc/datasheet.md has the timing, the model
-and the error budget.
+and clkgen, the strongArm and the SR latch from their schematics.
+doc/datasheet.md has the timing, the model and the error budget.
 
 | Row | Limit | Worst over the corners | Where | Status |
 |---|---|---|---|---|
@@ -99,11 +95,9 @@ largest shift of 0.12 mV). The largest gate voltage through power-up is unmet,
 with its attempts. No run stopped on a timestep too small: the configurations
 take gmin 1e-9 and the delay deck 2e-9 (design note "Transient runs stopped on
 a timestep too small"). Both circuit faults were caught. The bench runs took
-386.3 CPU minutes by ngspice's own count and the whole `.ci/run` 48 min 33 s
-of wall time (a second clean-clone run, of commit baf591a, gave the same
-figures in 450.1 CPU minutes and 55 min 27 s), above the budget of 170 CPU
-minutes and 30 minutes (ci_time in signoff/pending); it has not been run on 2
-cores.
+447.2 CPU minutes by ngspice's own count and the whole `.ci/run` 56 min 31 s
+of wall time, above the budget of 170 CPU minutes and 30 minutes (ci_time in
+signoff/pending); it has not been run on 2 cores.
 
 The six crossings (`make crossings`), the ripple-edge sweeps (`make
 ripple-sweep`) and the offset attribution (`make offset-attribution`) were

@@ -34,7 +34,7 @@ clkgen, strongarm and srlatch are schematics.
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 3.0 to 3.6 V, ground. vdd must rise from 0 in 1 us or longer, and the first rising clk edge may come 20 ns after it settles. The output common mode then stays within 50 mV of its set point from cycle 10 to 100 with full-scale inputs from cycle 7 and ibias 8 to 12 uA, 41.7 mV at worst (pattern bench, `signoff sim` with a 1 us ramp on commit 69e0e8c). After a 100 ns ramp it misses that limit with 8 uA at ss and 3.0 V, both at 125 C (56.3 mV) and at -40 C (57.0 mV) |
+| vdd, vss | supply | 3.0 to 3.6 V, ground. vdd must rise from 0 in 1 us or longer, and the first rising clk edge may come 20 ns after it settles. The output common mode then stays within 50 mV of its set point from cycle 10 to 100 with full-scale inputs from cycle 7 and ibias 8 to 12 uA, 41.7 mV at worst (pattern bench, clean-clone `.ci/run` of commit d6af33e). After a 100 ns ramp it misses that limit with 8 uA at ss and 3.0 V, at 125 C (56.3 mV) and at -40 C (57.0 mV), in `signoff sim` of the pattern bench on commit 69e0e8c |
 | inp, inn | input | compared signal and reference, common mode 0.7 to 1.4 V, 0 V to vdd without damage |
 | clk | input | 25 MHz, 0 V to vdd, 50 % duty, low for reset, high for decision |
 | ibias | input | 10 uA, within 8 to 12 uA, sunk by the IP from a current source on vdd; the pin sits at 1.4 to 1.9 V, and the source may carry up to 1 pF |
