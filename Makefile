@@ -17,10 +17,14 @@ netlist: $(NETLISTS) build/stress/stress_measure.inc
 build/stress/stress_measure.inc: $(NETLISTS) spice/sorrel_trip.spice sorrel_trip/stress.py
 	python3 -m sorrel_trip.stress spice/sorrel_trip.spice $(NETLISTS) --out build/stress
 
-# schematics and symbols are typed out from the listings, and committed, so make must keep them
-.PRECIOUS: xschem/%.sch xschem/%.sym
-xschem/%.sch xschem/%.sym: xschem/src/%.txt xschem/typeout.py
+# the preamp's symbol is typed out from its listing, and its schematic placed from it by the drafting script;
+# both are committed, so make must keep them
+.PRECIOUS: xschem/%.sym xschem/preamp.sch
+xschem/%.sym: xschem/src/%.txt xschem/typeout.py
 	python3 xschem/typeout.py $<
+
+xschem/preamp.sch: xschem/src/preamp.txt xschem/draft/preamp.py xschem/draft/sheet.py xschem/typeout.py
+	python3 xschem/draft/preamp.py $@
 
 # xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit and for nets it had to name
 build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)

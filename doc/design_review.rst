@@ -351,11 +351,11 @@ extracted preamp.
    * - U7
      - the schematics were grids of devices joined by labels.
      - moderate
-     - clkgen, the strongArm and the SR latch drawn as schematics, with
-       wires and each size's reason beside the device; the preamp is still
-       typed out from its listing.
-     - rendered and read; pytest checks their ports, rated lengths and
-       junction areas.
+     - the preamp, clkgen, the strongArm and the SR latch drawn as
+       schematics, with wires and each size's reason beside the device.
+     - rendered and read (the preamp as a plot of its wires and device
+       outlines, not in xschem); pytest checks their ports, rated lengths,
+       junction areas and the preamp's nets against its listing.
    * - U8
      - the README no longer opened with its results.
      - moderate

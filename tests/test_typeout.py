@@ -62,6 +62,8 @@ def test_missing_listing_fails(tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_committed_schematic_is_current(tmp_path, cell):
     typeout.main(["--out", str(tmp_path), str(ROOT / "xschem" / "src" / f"{cell}.txt")])
+    subprocess.run([sys.executable, str(ROOT / "xschem" / "draft" / f"{cell}.py"), str(tmp_path / f"{cell}.sch")],
+                   check=True)
     for suffix in (".sch", ".sym"):
         assert (tmp_path / f"{cell}{suffix}").read_text() == (ROOT / "xschem" / f"{cell}{suffix}").read_text()
 

@@ -139,8 +139,8 @@ prints. `.ci/run` installs what the build and the tests use and calls
 | Folder | Contents |
 |---|---|
 | xschem/ | the four leaf cells and their symbols |
-| xschem/src/ | the preamp's listing, from which xschem/typeout.py types out its schematic |
-| xschem/draft/ | the drafting scripts that placed the schematics of clkgen, strongarm and srlatch |
+| xschem/src/ | the preamp's listing of devices, sizes and sizing reasons, which its schematic, symbol and layout are made from |
+| xschem/draft/ | the drafting scripts that placed the schematics of the preamp, clkgen, strongarm and srlatch |
 | spice/ | sorrel_trip.spice, the hand-written top cell |
 | layout/ | preamp.tcl, the Magic script that draws the preamp; devices.py, which draws its kit PCells; plot.py |
 | benches/ | one ngspice deck for each bench; model.py, the model bench's command, and its block decks model_*.sp |
@@ -213,11 +213,14 @@ delay, common-mode error, loop gain, noise and supply current are known, and
 checks each printed figure against that answer, including a swapped output,
 clock edges out of order and a loop of the wrong sign.
 
-The top cell is hand-written. The clock generator, the strongArm and the SR
-latch are drawn schematics, with each device's sizing reason beside it. The
-scripts in xschem/draft/ placed them: strongarm.py and srlatch.py write those
-two sheets as committed, and clkgen.py writes clkgen's but for the labels on
-its wires, which xschem added once. The preamp's schematic is typed out from
-its listing by xschem/typeout.py, whose tests check that the committed
-schematic is current and that xschem's netlist carries every listed device;
-other tests check the drawn cells' ports, rated lengths and junction areas.
+The top cell is hand-written. The preamp, the clock generator, the strongArm
+and the SR latch are drawn schematics, with each device's sizing reason beside
+it. The scripts in xschem/draft/ placed them: strongarm.py and srlatch.py write
+those two sheets as committed, and clkgen.py writes clkgen's but for the labels
+on its wires, which xschem added once. preamp.py places the preamp's devices
+by group from its listing and wires each group's nets, labelling a pin where a
+wire would touch another net. xschem/typeout.py types out the preamp's symbol
+from the same listing. Tests check that the committed sheet and symbol are
+current and that xschem's netlist carries every listed device on its listed
+nets; other tests check the drawn cells' ports, rated lengths and junction
+areas.
