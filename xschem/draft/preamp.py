@@ -1,17 +1,15 @@
 """Places the preamp's schematic from its listing and writes it to xschem/preamp.sch or the path given.
 
 Sizes, nets and sizing notes come from xschem/src/preamp.txt, which the layout reads too; this script only
-places the devices by group and wires each group's nets. A net whose wire would touch another net's wire or
-pin is labelled at its pins instead.
+places the devices by group and wires each group's nets. A pin whose wire would touch another net's wire or
+pin is labelled instead.
 """
 import sys
 import textwrap
 from pathlib import Path
 
-from sheet import FORMAT, Sheet
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from typeout import junctions, parse, um  # noqa: E402
+from sheet import Sheet
+from typeout import parse, um
 
 ROOT = Path(__file__).resolve().parent.parent
 DX, DY = 200, 170
@@ -67,52 +65,28 @@ GROUPS = {
 }
 
 
-def offsets(kind, flip):
-    """Pin offsets of a symbol placed at the origin."""
-    s = -1 if flip else 1
-    if kind == "nmos":
-        return dict(d=(20 * s, -30), g=(-20 * s, 0), s=(20 * s, 30), b=(20 * s, 0))
-    if kind == "pmos":
-        return dict(s=(20 * s, -30), g=(-20 * s, 0), d=(20 * s, 30), b=(20 * s, 0))
-    if kind == "npn":
-        return dict(c=(20, -30), b=(-20, 0), e=(20, 30), s=(20, 0))
-    return dict(p=(0, -30), n=(0, 30))
-
-
-def instance(words, x, y, flip):
+def place(sheet, words, x, y, flip):
+    """Draws one listed device and returns its pins as (point, net)."""
     kind, name = words[0], words[1]
-    params = dict(w.split("=") for w in words[(6 if kind in ("nmos", "pmos", "npn") else 4):])
-    if kind == "npn":
-        return f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx={params['Nx']}}}"
-    if kind == "rppd":
-        return (f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={params['w']} l={params['l']} model=rppd "
-                f"body=vss spiceprefix=X b=0 m=1}}")
-    if kind == "cmim":
-        return (f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={params['w']} "
-                f"l={params['l']} m=1 spiceprefix=X}}")
-    if kind not in ("nmos", "pmos"):
+    params = dict(w.split("=") for w in words[2:] if "=" in w)
+    if kind in ("nmos", "pmos"):
+        pins = sheet.mos(kind, name, x, y, um(params["w"]), um(params["l"]), int(params.get("ng", "1")), flip)
+        order = "dgsb"
+    elif kind == "npn":
+        pins, order = sheet.npn(name, x, y, params["Nx"]), "cbes"
+    elif kind in ("rppd", "cmim"):
+        pins, order = getattr(sheet, kind)(name, x, y, params["w"], params["l"]), "pm"
+    else:
         raise ValueError(f"{name}: no symbol for {kind}")
-    fingers = int(params.get("ng", "1"))
-    model = f"sg13_hv_{kind}"
-    return (f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 {1 if flip else 0} {{name={name} l={params['l']} "
-            f"w={params['w']} ng={fingers} m=1 model={model} spiceprefix=X {FORMAT} "
-            f"{junctions(um(params['w']), fingers)}}}")
+    return [(pins[pin], net) for pin, net in zip(order, words[2:])]
 
 
-ESCAPE = {"nmos": dict(d=(0, -20), s=(0, 20), g=(-20, 0), b=(20, 0)),
-          "pmos": dict(s=(0, -20), d=(0, 20), g=(-20, 0), b=(20, 0)),
-          "npn": dict(c=(0, -20), e=(0, 20), b=(-20, 0), s=(20, 0))}
-
-
-def escape(kind, pin, flip):
-    dx, dy = ESCAPE.get(kind, dict(p=(0, -20), n=(0, 20)))[pin]
-    return (-dx if flip else dx), dy
-
-
-def pin_nets(words):
-    kind = words[0]
-    order = {"nmos": "dgsb", "pmos": "dgsb", "npn": "cbes"}.get(kind, "pn")
-    return dict(zip(order, words[2:2 + len(order)]))
+def escape(point, centre):
+    """A pin leaves its symbol outward: sideways from a gate, base or bulk, up or down from the others."""
+    dx, dy = point[0] - centre[0], point[1] - centre[1]
+    if dy == 0:
+        return (20 if dx > 0 else -20), 0
+    return 0, (20 if dy > 0 else -20)
 
 
 def sizes(words):
@@ -228,12 +202,10 @@ def main(path):
                 name, flip = entry.rstrip("~"), entry.endswith("~")
                 words, note = devices[name]
                 x, y = x0 + DX * c, y0 + DY * r
-                sheet.lines.append(instance(words, x, y, flip))
                 placed.add(name)
                 where.append((name, words, note))
-                for pin, net in pin_nets(words).items():
-                    dx, dy = offsets(words[0], flip)[pin]
-                    nets.setdefault(net, []).append(((x + dx, y + dy), escape(words[0], pin, flip)))
+                for point, net in place(sheet, words, x, y, flip):
+                    nets.setdefault(net, []).append((point, escape(point, (x, y))))
         for net, points in nets.items():
             for point, _ in points:
                 router.points.append((net, point))

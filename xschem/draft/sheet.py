@@ -33,6 +33,10 @@ class Sheet:
                           f"spiceprefix=X}}")
         return dict(p=(x, y - 30), m=(x, y + 30))
 
+    def npn(self, name, x, y, nx):
+        self.lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx={nx}}}")
+        return dict(c=(x + 20, y - 30), b=(x - 20, y), e=(x + 20, y + 30), s=(x + 20, y))
+
     def cap(self, name, x, y, value):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         return dict(p=(x, y - 30), m=(x, y + 30))
