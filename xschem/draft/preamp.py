@@ -38,9 +38,9 @@ GROUPS = {
         "RL1C . . . RL2C",
     ],
     "second stage": [
-        "ML1 . ML2~",
-        "MC1 . MC2~",
-        "MK1 Q1 Q2 MK2",
+        "ML1 . . ML2~",
+        "MC1 . . MC2~",
+        "Q1 MK1 MK2~ Q2~",
         ". MT . .",
     ],
     "output clamp and equalizer": [
@@ -73,7 +73,7 @@ def place(sheet, words, x, y, flip):
         pins = sheet.mos(kind, name, x, y, um(params["w"]), um(params["l"]), int(params.get("ng", "1")), flip)
         order = "dgsb"
     elif kind == "npn":
-        pins, order = sheet.npn(name, x, y, params["Nx"]), "cbes"
+        pins, order = sheet.npn(name, x, y, params["Nx"], flip), "cbes"
     elif kind in ("rppd", "cmim"):
         pins, order = getattr(sheet, kind)(name, x, y, params["w"], params["l"]), "pm"
     else:

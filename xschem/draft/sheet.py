@@ -33,9 +33,11 @@ class Sheet:
                           f"spiceprefix=X}}")
         return dict(p=(x, y - 30), m=(x, y + 30))
 
-    def npn(self, name, x, y, nx):
-        self.lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx={nx}}}")
-        return dict(c=(x + 20, y - 30), b=(x - 20, y), e=(x + 20, y + 30), s=(x + 20, y))
+    def npn(self, name, x, y, nx, flip=False):
+        self.lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 {1 if flip else 0} {{name={name} model=npn13G2 "
+                          f"spiceprefix=X Nx={nx}}}")
+        s = -1 if flip else 1
+        return dict(c=(x + 20 * s, y - 30), b=(x - 20 * s, y), e=(x + 20 * s, y + 30), s=(x + 20 * s, y))
 
     def cap(self, name, x, y, value):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
